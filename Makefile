@@ -1,0 +1,20 @@
+PYTHON ?= python3
+CELLS := comparator
+
+.PHONY: all build signoff test clean $(CELLS)
+
+all: build
+
+build: $(CELLS)
+
+$(CELLS):
+	$(PYTHON) -m yanlay.build $@ build/$@
+
+signoff: build
+	signoff run signoff/ldo.toml
+
+test:
+	$(PYTHON) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,158 @@
+Design review
+=============
+
+This page lists the cases that the reviews of the plan for the near-threshold digital LDO found, what the plan does about each one, and which test or run covers it. Only the comparator is built so far, so most covering tests belong to parts that are still to come.
+
+First review
+------------
+
+The sections named in the table are sections of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Test or run
+   * - 1
+     - At tt and 0.5 mA the coarse register froze above the load during start-up and the finer banks could only add, so VOUT locked near 0.649 V.
+     - high
+     - Each register shifts one segment off before it freezes, so every frozen code is a floor below the load, and an empty register borrows from the next coarser one (section Controller, rules 2 and 3).
+     - Not built yet. The Icarus test against a behavioural array belongs to the controller, and the startup and regulation decks at tt and ff_hot belong to the regulator top.
+   * - 2
+     - In dropout at sf_cold and 1 mA the coarse register filled and the FSM never handed over, so a quarter of the array stayed off and VOUT sat near 0.554 V.
+     - high
+     - A full register with decisions still low carries or hands over, so every segment is on in dropout (section Controller, rule 3).
+     - Not built yet. The Icarus dropout test belongs to the controller, and the regulated 1 mA run at sf_cold belongs to the regulator top.
+   * - 3
+     - At ff_hot in steady state, one CCLK of decision latency gave runs of equal decisions long enough to fire the four-cycle rule, which cleared the finer banks and collapsed VOUT.
+     - high
+     - Quivering ends only on CARRY or BORROW of a saturated quiver register, finer registers clear only when coarse moves, and the comparator fires on the falling CLK edge (sections Controller, Quiver register and Comparator).
+     - Not built yet. The behavioural loop test belongs to the controller and the ripple row at ff_hot to the regulator top.
+   * - 4
+     - Start-up at tt took about 20 CCLK cycles of 300 to 400 ns, which is 6 to 8 us, and ss took about 30 us.
+     - high
+     - Start-up is budgeted at about 12 CCLK cycles. ss is an expected miss, with a binary code search and then an lvt acquisition path as the attempts (section Controller).
+     - Not built yet. The startup deck at tt, ss and ff_hot belongs to the regulator top.
+   * - 5
+     - At ss one quivering step held for a 1.5 us CCLK period moved VOUT by 13.8 mV, so the limit cycle broke the 20 mV ripple row.
+     - high
+     - The quivering bank moves every CLK period from an lvt quiver register, about 0.9 mV a step at ss (section Quiver register).
+     - Not built yet. The quiver bench belongs to the quiver register and the ripple row at ss to the regulator top.
+   * - 6
+     - At fs_hot and 0.1 mA the array leaked 105 to 113 uA at L = 0.35 um, more than the load, so VOUT floated above the window.
+     - medium
+     - The array study chooses the length, since 0.5 um raises the on/off ratio from 10.6 to about 18, and the capacity bench reports leakage at every corner (section Switch array).
+     - Not built yet. The capacity bench with its switch_leakage row belongs to the switch array, and the light-load case at fs_hot to the regulator top.
+   * - 7
+     - With no divider VOUT settles at VREF plus the offset, and a die at the edge of the ±15 mV band sits outside the ±12 mV start-up window.
+     - medium
+     - The comparator is sized for a mean offset below 2 mV and a sigma of 2.5 mV or less, and the offset rows stay as locked (section Comparator).
+     - The ``offset`` bench of the ``comparator`` cell covers it, with rows comparator_offset and comparator_offset_band over 30 Monte Carlo samples at tt. The start-up run on the worst-offset sample belongs to the regulator top, which is not built yet.
+   * - 8
+     - A 60 us regulation transient at ss costs 42 to 75 minutes on one thread, past the run limit and the CI budget.
+     - high
+     - Short decks run side by side, start-up stops at 6 us, steady-state decks start from the codes of the startup run, and one CLK period at ss is timed first (section Build and sign-off).
+     - Not built yet. The deck times that matter are those of the regulator top.
+
+Second review
+-------------
+
+A second reading of the plan raised six more cases. None of the parts involved is built, so we checked each case with a hand calculation or a single-device ngspice DC run at the corner that shows it. The runs are listed in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 28 28 14
+
+   * - No.
+     - Case
+     - Did it hold
+     - What the plan should do
+     - Where it stands
+   * - 1
+     - The hd controller samples the decision, CARRY and BORROW, which can change 50 ns before a CCLK edge. At ss its input paths are slower than that, so bits of one register can act on different decisions and the quiver register can recentre while fine stays put.
+     - Yes. The plan's timing table gives 200 ns for mux2_1 into dfxtp_1 against 170 ns for a bare dfxtp_1 chain at tt, so one mux is about 30 ns. Scaled by the fivefold step to ss it is about 150 ns, three times the window. The replica covers only register-to-register paths.
+     - Capture the decision, CARRY and BORROW in lvt flip-flops on the CLK edge at which the replica reports done and hold them until the CCLK edge that uses them. The replica also covers the path from these flip-flops into the controller, and the quiver register recentres from the same captured CARRY or BORROW.
+     - Not built yet (controller, pacer and quiver register).
+   * - 2
+     - At a coarse boundary a small load drop sends a borrow through empty fine and medium banks into coarse. Rule 3 refills the finer banks but rule 4 clears them because coarse moved, so nearly all the current goes at once.
+     - Yes. At ss a 580 uA load held by one coarse segment (576 uA) and one quivering segment falls to 560 uA. After the borrow at most 36 uA is left, so VOUT falls at (560 − 36) uA / 1 nF = 0.52 V/us for the 1.5 us to the next CCLK edge. Our DC runs put the ss coarse segment nearer 900 uA, which moves the boundary but not the outcome.
+     - A carry or borrow leaves 64·coarse + 16·medium + 4·fine + quivering unchanged on the edge that serves it, so the finer banks empty on a carry and refill on a borrow. Coarse tuning, with its clearing, starts again only after a second coarse move in the same direction.
+     - Not built yet (controller).
+   * - 3
+     - With L = 0.5 um in the coarse and medium banks and 0.35 um in fine and quivering, four fine segments no longer match one medium segment, so a carry from a full fine bank into medium lowers the current.
+     - Yes. With Wq = 11 um, four fine segments carry 161 to 173 uA at sf_cold and one medium segment 45 to 53 uA, a drop of 116 to 120 uA. At ff_hot the drop is 640 to 700 uA. The current ratio between the two lengths is 3.3 to 3.6 at sf_cold and 1.7 at ff_hot, so no width trim holds 64:16:4:1 at every corner.
+     - Use one channel length in every bank, 0.5 um by the leakage argument of finding 6, and check at every corner that the current never falls across a carry.
+     - Not built yet (switch array).
+   * - 4
+     - None of the planned start-up remedies reaches 5 us at ss, because only three CCLK edges fit and the lvt acquisition stops at a code that the charging of 1 nF sets, not the load.
+     - Yes. A binary search needs three steps for each five-level bank, six for coarse and medium. A behavioural run of the acquisition at ss from 0 V with 0.5 mA reaches its first high decision at 350 ns with all four coarse segments on, and one segment off leaves 1.73 mA against 0.5 mA.
+     - Start up with an lvt search of all three controller banks at the CLK rate, driven through lvt gate drivers, that steps both ways and hands over to the hd controller only once VOUT holds inside the window.
+     - Not built yet (controller and switch array).
+   * - 5
+     - The startup deck stops at 6 us, too soon to show that VOUT stays in the window at ss, where a later CCLK edge can still move it out.
+     - Yes. The plan budgets 12 CCLK periods, 18 us at ss, so the deck ends before tuning does. At tt it leaves only about three to six CCLK periods after the 4 to 5 us budget.
+     - Run the startup bench until the controller reports that tuning has ended plus at least four CCLK periods, fail when tuning has not ended, and judge the 588 to 612 mV window to the last time point.
+     - Not built yet (regulator top).
+   * - 6
+     - Taking IOUT as the bench load's current lets charge from the 1 nF capacitor hide quiescent current in IIN minus IOUT.
+     - Yes. If VOUT ends 10 mV lower after a 3 us window, the capacitor supplies 10 pC, which is 3.3 uA against the 10 uA row. A full 20 mV ripple swing would hide 6.7 uA.
+     - Measure IOUT with a zero-volt source between the block's VOUT pin and the bench node that carries the 1 nF and the load, so the capacitor's charge cancels from IIN minus IOUT.
+     - Not built yet (regulator top).
+
+Switch currents used in the checks
+----------------------------------
+
+Each run is one pfet_01v8_lvt finger, nf = 1, with its source on VIN. For the on current the gate is at 0 V and the drain at 0.582 V. For leakage the gate is at VIN and the drain at 0.6 V. Currents are per micrometre of width.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 12 16 16 12
+
+   * - Corner
+     - Bias
+     - Finger width
+     - L = 0.35 um
+     - L = 0.5 um
+     - Ratio
+   * - sf_cold
+     - on
+     - 4 um
+     - 0.98 uA/um
+     - 0.30 uA/um
+     - 3.3
+   * - sf_cold
+     - on
+     - 10 um
+     - 0.92 uA/um
+     - 0.26 uA/um
+     - 3.6
+   * - ff_hot
+     - on
+     - 4 um
+     - 9.03 uA/um
+     - 5.39 uA/um
+     - 1.7
+   * - ff_hot
+     - on
+     - 10 um
+     - 9.43 uA/um
+     - 5.47 uA/um
+     - 1.7
+   * - fs_hot
+     - off
+     - 4 um
+     - 104 nA/um
+     - 18.2 nA/um
+     -
+   * - fs_hot
+     - off
+     - 10 um
+     - 77 nA/um
+     - 11.7 nA/um
+     -
+
+A sweep of the drain from 0 to 0.7 V at ss, 27 °C and 0.7 V gives the current shape used in case 4. At 0.6 V it gives 1.29 uA/um at L = 0.5 um with 4 um fingers. With Wq = 11 um that makes one quivering step about 14 uA at ss, and the same sweep at ff_hot gives about 53 uA. Both are above the 9 and 30 uA in the plan, section Quiver register, so the step sizes there should be taken from the switch array's own runs once it is built.
