@@ -8,7 +8,7 @@ all: build
 build: $(CELLS)
 
 $(CELLS):
-	$(PYTHON) -m yanlay.build $@ build/$@
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m yanlay.build $@ build/$@
 
 signoff: build
 	signoff run signoff/ldo.toml

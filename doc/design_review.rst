@@ -106,7 +106,7 @@ A second reading of the plan raised six more cases. None of the parts involved i
 Switch currents used in the checks
 ----------------------------------
 
-Each run is one pfet_01v8_lvt finger, nf = 1, with its source on VIN. For the on current the gate is at 0 V and the drain at 0.582 V. For leakage the gate is at VIN and the drain at 0.6 V. Currents are per micrometre of width.
+The operating points below come from ``studies/second_review/switch_current.sh`` and the drain sweeps from ``studies/second_review/switch_sweeps.sh``. Both write their decks and logs under build/. Case 4's acquisition model is ``studies/second_review/first_crossing.py``, which reads the ss sweep. Each run is one pfet_01v8_lvt finger, nf = 1, with its source on VIN. For the on current the gate is at 0 V and the drain at 0.582 V. For leakage the gate is at VIN and the drain at 0.6 V. Currents are per micrometre of width.
 
 .. list-table::
    :header-rows: 1

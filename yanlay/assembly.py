@@ -58,12 +58,13 @@ class Group:
                 raise RuleError(f"{self.name}.{strip.name}.kind", strip.kind, "one kind a group",
                                 f"group {self.name} holds {self.kind} strips only")
         self.layout = Layout(self.name)
-        self.pins = []
+        self.pins, self.offsets = [], []
         cursor = 0.0
         for strip in self.strips:
             box = strip.extent
             dx = round(cursor - box.x0, 3)
             self.layout.add(strip.layout, dx, 0)
+            self.offsets.append(dx)
             self.pins += [(pin.net, round(pin.x + dx, 3), pin.top) for pin in strip.pins]
             cursor = round(box.x1 + dx + STRIP_GAP, 3)
         self.nets = list(dict.fromkeys([net for net, _, _ in self.pins] + [self.ring_net]))

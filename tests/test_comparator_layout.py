@@ -1,0 +1,67 @@
+import re
+from collections import defaultdict
+
+import pytest
+
+from yanlay import build
+from yanlay.cells import comparator
+
+
+@pytest.fixture(scope="module")
+def cell():
+    return comparator.build()
+
+
+def test_every_port_is_labelled_on_metal_in_order(cell):
+    labels = {one.text: one for one in cell.layout.labels}
+    assert sorted(labels) == sorted(comparator.PORTS)
+    for index, port in enumerate(comparator.PORTS):
+        assert labels[port].layer in ("m1", "m2", "m3")
+        assert labels[port].port == index + 1
+
+
+def pair_fingers(cell):
+    pair = cell.groups[0].strips[0]
+    return pair, [(finger.device, pair.gate_x(index) + pair.l / 2) for index, finger in enumerate(pair.fingers)]
+
+
+def test_pair_is_common_centroid_with_dummies_at_both_ends(cell):
+    pair, fingers = pair_fingers(cell)
+    assert fingers[0][0] == fingers[-1][0] == "MID"
+    centres = defaultdict(list)
+    for device, x in fingers:
+        centres[device].append(x)
+    a, b = centres["MIA"], centres["MIB"]
+    assert len(a) == len(b) == comparator.SIZES["pair"][2]
+    assert sum(a) / len(a) == pytest.approx(sum(b) / len(b), abs=1e-6)
+    assert pair.diffusions[0] == pair.diffusions[-1] == "TAIL"
+
+
+def test_pair_sits_alone_in_its_own_ring(cell):
+    group = cell.groups[0]
+    assert [strip.name for strip in group.strips] == ["MI"]
+    inner = group.ring.inner
+    box = group.strips[0].extent.moved(group.offsets[0], 0)
+    assert inner.x0 < box.x0 and inner.y0 < box.y0 and inner.x1 > box.x1 and inner.y1 > box.y1
+    assert group.ring.kind == "psub" and group.ring_net == "VSS"
+
+
+def test_schematic_has_one_instance_per_finger_and_no_multiplier(cell):
+    text = build.subcircuit(cell.name, comparator.PORTS, cell.devices, "test")
+    lines = [line for line in text.splitlines() if line.startswith("X")]
+    assert len(lines) == len(cell.devices)
+    assert not re.search(r"\bm\s*=", text, re.I)
+    assert text.splitlines()[1] == ".subckt comparator " + " ".join(comparator.PORTS)
+
+
+def test_input_devices_match(cell):
+    widths = defaultdict(float)
+    for device in cell.devices:
+        widths[device.name.split("_")[0], device.gate, device.drain] += device.w
+    assert widths["MIA", "INP", "DP"] == pytest.approx(widths["MIB", "INN", "DN"])
+
+
+def test_magic_writes_gds(tmp_path):
+    made = build.write("comparator", tmp_path / "comparator")
+    build.run_magic(made.name, tmp_path / "comparator")
+    assert (tmp_path / "comparator" / "comparator.gds").stat().st_size > 10000

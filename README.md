@@ -1,0 +1,28 @@
+# yanlay
+
+yanlay is a Python library that draws SKY130 layout primitives as Magic Tcl and renders their netlists and testbenches from Jinja2 SPICE templates. Every generator returns the layout and the schematic from one set of parameters, so the two views cannot drift apart. The first release proves the library on a near-threshold digital LDO (0.7 V in, 0.6 V out, 10 MHz clock). This landing carries the regulator's comparator.
+
+## Set-up on a fresh machine
+
+The machine needs the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, Python 3.11 or later, and the sign-off command `signoff`. The project does not write its own checks of DRC, LVS, extraction or the specification. `signoff` makes them, and only a last line of `SIGNOFF PASS` from `signoff run signoff/ldo.toml` means signed off.
+
+```
+make signoff     # build every layout, schematic and deck from source, then signoff run signoff/ldo.toml
+make test        # pytest
+```
+
+`pip install -e '.[test]'` installs the package with Jinja2 and pytest. `.ci/run` does all of this in a fresh virtual environment and then prints the pending list.
+
+## Layout
+
+| Path | What it holds |
+|---|---|
+| yanlay/ | the library: tech, magic, mos, diffpair, guardring, assembly, netlist |
+| yanlay/cells/ | cells built from the library, one module a cell |
+| benches/ | plain ngspice decks that `signoff` runs on the extracted cells |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
+| studies/ | decks and scripts behind figures quoted in doc/ |
+| doc/ | datasheets and the design review table |
+
+`make` writes the Magic Tcl and schematic of each cell to build/CELL/ and runs Magic to save the .mag and GDS there. Nothing under build/ is committed.
