@@ -14,7 +14,7 @@ from .guardring import CLEARANCE, WIDTH as RING_WIDTH, Ring
 from .magic import Layout, Rect
 from .tech import RuleError
 
-STRIP_GAP = 0.7
+STRIP_GAP = 0.35
 CHANNEL_GAP = 0.35
 TRACK_PITCH = 0.46
 TRACK_HALF = 0.13
