@@ -11,7 +11,9 @@ $(CELLS):
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m yanlay.build $@ build/$@
 
 signoff: build
-	signoff run signoff/ldo.toml
+	signoff run signoff/ldo.toml; status=$$?; mkdir -p spec; \
+	{ echo "<!-- copied by make signoff from build/signoff/ldo/spec/table.md, written by signoff run signoff/ldo.toml -->"; \
+	  cat build/signoff/ldo/spec/table.md; } > spec/table.md; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q

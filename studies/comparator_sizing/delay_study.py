@@ -1,0 +1,75 @@
+"""Delay and energy of comparator sizings on their extracted layouts, at chosen corners.
+
+Each variant is built into build/comparator, extracted with `signoff extract`, and
+copied to build/studies/comparator_sizing/VARIANT before the next one is built, so
+run this only when nothing else is using build/comparator. `make build` restores
+the committed sizing afterwards.
+"""
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+from yanlay import build  # noqa: E402
+
+WORK = ROOT / "build/studies/comparator_sizing"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+CORNERS = {"tt": ("tt", 27, 0.7), "ss": ("ss", 27, 0.7), "ff_hot": ("ff", 85, 0.735),
+           "sf_cold": ("sf", 0, 0.665), "fs_hot": ("fs", 85, 0.735)}
+KIT_LINE = re.compile(r"^\.lib \S+ tt$", re.M)
+
+
+def extract(tag, sizes):
+    folder = WORK / tag
+    shutil.rmtree(folder, ignore_errors=True)
+    build.write("comparator", ROOT / "build/comparator", {key: tuple(value) for key, value in sizes.items()})
+    build.run_magic("comparator", ROOT / "build/comparator")
+    subprocess.run(["signoff", "extract", "signoff/ldo.toml", "comparator"], cwd=ROOT, check=True, capture_output=True)
+    folder.mkdir(parents=True)
+    shutil.copy(ROOT / "build/extracted/comparator.spice", folder / "comparator.spice")
+    return folder
+
+
+def deck(bench, folder, section, lines):
+    text = (ROOT / "benches" / bench).read_text()
+    text = KIT_LINE.sub(f".lib {LIBRARY} {section}\n" + "\n".join(lines), text)
+    return text.replace(".include ../build/comparator/comparator.spice", f".include {folder}/comparator.spice")
+
+
+def ngspice(run, text):
+    run.mkdir(parents=True, exist_ok=True)
+    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
+    (run / "run.sp").write_text(text)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=900,
+                            env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
+    (run / "run.out").write_text(result.stdout)
+    return result.stdout
+
+
+def delay(folder, corner):
+    process, temp, vdd = CORNERS[corner]
+    text = deck("delay.sp", folder, process, [f".temp {temp}"]).replace(".param vdd=0.7", f".param vdd={vdd}")
+    out = ngspice(folder / corner, text)
+    values = dict(re.findall(r"^(delay_ns|energy_fj) = (\S+)", out, re.M))
+    return {name: float(values[name]) if name in values else None for name in ("delay_ns", "energy_fj")}
+
+
+def main():
+    variants = json.loads(Path(sys.argv[1]).read_text())
+    corners = sys.argv[2].split(",") if len(sys.argv) > 2 else ["tt", "ss"]
+    folders = {tag: extract(tag, sizes) for tag, sizes in variants.items()}
+    with ThreadPoolExecutor(6) as pool:
+        runs = {(tag, corner): pool.submit(delay, folder, corner) for tag, folder in folders.items() for corner in corners}
+        for (tag, corner), run in runs.items():
+            print(tag, corner, run.result(), flush=True)
+
+
+if __name__ == "__main__":
+    main()

@@ -26,3 +26,20 @@ make test        # pytest
 | doc/ | datasheets and the design review table |
 
 `make` writes the Magic Tcl and schematic of each cell to build/CELL/ and runs Magic to save the .mag and GDS there. Nothing under build/ is committed.
+
+## Status
+
+The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets both of its specification rows on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses.
+
+| Item | Result |
+|---|---|
+| Verdict | SIGNOFF OPEN, with only the rows of signoff/pending failing |
+| comparator drc, lvs, pex | pass, 878.7 um2 |
+| comparator_offset | 4.71 mV sigma at tt over 30 samples, met |
+| comparator_offset_band | -14.08 to 14.17 mV, met |
+| half_width_input fault | caught by comparator_offset_band (31.9 mV) |
+| .ci/run wall time, clean clone on this machine's 8 cores | 264 s in all, 200 s of it in signoff |
+
+## Packages
+
+The plan names Jinja2 for the templates. It is served by PyPI and used as named.

@@ -1,0 +1,16 @@
+<!-- copied by make signoff from build/signoff/ldo/spec/table.md, written by signoff run signoff/ldo.toml -->
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| every switch on, VOUT held 3 % low at 0.582 V | at least 1 |  | mA |  |  |  | not measured |
+| every switch off with its gate at VIN, VOUT at 0.6 V; the lightest load that can still be regulated | at most 100 |  | uA |  |  |  | not measured (stretch) |
+| loop running at 1 mA load, largest distance from 0.6 V in steady state | at most 3 |  | % |  |  |  | not measured |
+| 10 MHz clock, 1 mA load, IIN minus IOUT averaged over whole CCLK periods | at most 10 |  | uA |  |  |  | not measured |
+| 0.5 mA load, peak-to-peak in steady state | at most 20 |  | mV |  |  |  | not measured |
+| input-referred offset at 0.6 V common mode, Monte Carlo sigma | at most 5 | 4.7083 | mV | tt, sigma of 30 samples | 4.7083 | 4.7083 | met |
+| mean plus and minus three sigma, so that a systematic offset counts too | at least -15, at most 15 | 14.167 | mV | tt, 3sigma of 30 samples | -14.083 | 14.167 | met |
+| first EN after reset, 0.5 mA load, to VOUT within 588 to 612 mV for good | at most 5 |  | us |  |  |  | not measured |
+| macro_area | at most 50000 |  | um2 |  |  |  | not measured |
+| load step 0.1 to 0.5 mA, depth below 0.6 V | no limit |  | mV |  |  |  | not measured (stretch) |
+| 1 mA load | at least 99 |  | % |  |  |  | not measured (stretch) |
+| 0.1 mA load, largest distance from 0.6 V in steady state | at most 3 |  | % |  |  |  | not measured (stretch) |
+| EN low for 10 us and high again with the codes kept, 0.5 mA, to VOUT within 588 to 612 mV | at most 1 |  | us |  |  |  | not measured (stretch) |
