@@ -108,7 +108,6 @@ class Group:
                 ends.append(None)
             ends[index] = high
             tracks[net] = round(self.channel + TRACK_HALF + 0.05 + index * TRACK_PITCH, 3)
-        self.track_count = len(ends)
         return tracks
 
 

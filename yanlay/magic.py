@@ -35,14 +35,6 @@ class Rect:
     def union(self, other):
         return Rect(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
-    @property
-    def width(self):
-        return self.x1 - self.x0
-
-    @property
-    def height(self):
-        return self.y1 - self.y0
-
 
 @dataclass(frozen=True)
 class Label:
@@ -87,9 +79,6 @@ class Layout:
         for rect in rects[1:]:
             box = box.union(rect)
         return box
-
-    def on(self, layer):
-        return [rect for one, rect in self.shapes if one == layer]
 
     def tcl(self):
         """The Magic Tcl that draws this cell in a fresh edit cell and saves it."""
