@@ -38,7 +38,7 @@ The comparator is built, drawn clean in the kit's KLayout deck and Magic's full 
 | comparator_offset | 4.71 mV sigma at tt over 30 samples, met |
 | comparator_offset_band | -14.08 to 14.17 mV, met |
 | half_width_input fault | caught by comparator_offset_band (31.9 mV) |
-| .ci/run wall time, clean clone on this machine's 8 cores | 264 s in all, 200 s of it in signoff |
+| .ci/run wall time, clean clone of 6c3bbf7 on this machine's 8 cores | 253 s in all, 180 s of it in `make signoff` |
 
 ## Packages
 
