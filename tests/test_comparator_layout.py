@@ -58,7 +58,8 @@ def test_input_devices_match(cell):
     widths = defaultdict(float)
     for device in cell.devices:
         widths[device.name.split("_")[0], device.gate, device.drain] += device.w
-    assert widths["MIA", "INP", "DP"] == pytest.approx(widths["MIB", "INN", "DN"])
+    assert widths["MIA", "INP", "DIP"] > 0
+    assert widths["MIA", "INP", "DIP"] == pytest.approx(widths["MIB", "INN", "DIN"])
 
 
 def test_magic_writes_gds(tmp_path):
