@@ -1,7 +1,10 @@
 PYTHON ?= python3
+# the ring check needs the klayout module, which the project's own environment lacks
+RING_PYTHON ?= $(or $(PYTHON_EXE),python3)
+export RING_PYTHON
 CELLS := comparator
 
-.PHONY: all build signoff test clean $(CELLS)
+.PHONY: all build signoff test check-rings clean $(CELLS)
 
 all: build
 
@@ -17,6 +20,9 @@ signoff: build
 
 test:
 	$(PYTHON) -m pytest -q
+
+check-rings: build
+	$(RING_PYTHON) yanlay/ringcheck.py checks/rings.toml
 
 clean:
 	rm -rf build

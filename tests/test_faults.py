@@ -1,17 +1,9 @@
-import shutil
 import subprocess
 import sys
-from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_half_width_input_halves_one_side_in_both_views(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "yanlay", copy / "yanlay")
-    patch = (ROOT / "tests/faults/half_width_input.patch").read_text()
-    assert patch.lower().startswith("deliberate test bug")
-    subprocess.run(["patch", "-p1", "--quiet"], input=patch, text=True, cwd=copy, check=True)
+def test_half_width_input_halves_one_side_in_both_views(patched_copy):
+    copy = patched_copy("half_width_input")
     script = (
         "from yanlay.cells import comparator\n"
         "cell = comparator.build()\n"

@@ -11,16 +11,19 @@ make signoff     # build every layout, schematic and deck from source, then sign
 make test        # pytest
 ```
 
-`pip install -e '.[test]'` installs the package with Jinja2 and pytest. `.ci/run` does all of this in a fresh virtual environment and then prints the pending list.
+`pip install -e '.[test]'` installs the package with Jinja2 and pytest. `.ci/run` does all of this in a fresh virtual environment, runs `make check-rings`, and then prints the pending list.
+
+The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs our own check on every built cell. It reads the GDS with KLayout, so it runs under `$PYTHON_EXE` (or `python3`), which has the klayout module, and not in the virtual environment. doc/ring_check.md describes it.
 
 ## Layout
 
 | Path | What it holds |
 |---|---|
-| yanlay/ | the library: tech, magic, mos, diffpair, guardring, assembly, netlist |
+| yanlay/ | the library: tech, magic, mos, diffpair, guardring, assembly, netlist, and ringcheck, the guard-ring check |
 | yanlay/cells/ | cells built from the library, one module a cell |
 | benches/ | plain ngspice decks that `signoff` runs on the extracted cells |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| checks/ | the rule file of the guard-ring check, with the groups and rings of each cell |
 | tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
 | studies/ | decks and scripts behind figures quoted in doc/ |
 | doc/ | datasheets and the design review table |

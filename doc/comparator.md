@@ -43,6 +43,7 @@ The cell is three groups stacked from the bottom up. The input pair sits alone i
 | Area | 878.7 um2 | `signoff run signoff/ldo.toml`, lvs |
 | Wiring capacitance | 150.0 fF | same run, pex |
 | DRC (KLayout deck and Magic's full rules), LVS, extraction | pass | same run |
+| Guard rings (pair and nmos ptap on VSS, pmos ntap on VIN) | pass | `make check-rings`, described in doc/ring_check.md |
 
 ## Results
 
