@@ -32,7 +32,7 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 ## Status
 
-The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, and meets both of its specification rows on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses.
+The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its specification rows on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses.
 
 | Item | Result |
 |---|---|
@@ -41,7 +41,9 @@ The comparator is built, drawn clean in the kit's KLayout deck and Magic's full 
 | comparator_offset | 4.71 mV sigma at tt over 30 samples, met |
 | comparator_offset_band | -14.08 to 14.17 mV, met |
 | half_width_input fault | caught by comparator_offset_band (31.9 mV) |
-| .ci/run wall time, clean clone of 6c3bbf7 on this machine's 8 cores | 253 s in all, 180 s of it in `make signoff` |
+| comparator guard rings, `make check-rings` | pass, pair and nmos in ptap rings on VSS, pmos in an ntap ring on VIN |
+| missing_guard_ring fault | caught by `make check-rings`, which prints `comparator pair: FAIL no ptap ring around the 10 devices` |
+| .ci/run wall time, clean clone of 5e64a01 on this machine's 8 cores | 373 s in all, 287 s of it in `make signoff` |
 
 ## Packages
 
