@@ -134,6 +134,13 @@ def pmos_out_of_well():
     return layout
 
 
+def two_nets():
+    layout, drawn = single()
+    right = drawn.metal()[3]
+    layout.label("VIN", "m1", Rect(right.x0, 0.2, right.x1, 0.4))
+    return layout
+
+
 def no_cuts():
     layout = closed_ptap()
     layout.shapes[:] = [(layer, rect) for layer, rect in layout.shapes if layer != "psc"]
@@ -197,6 +204,7 @@ CASES = {
     "shared_ring": shared_ring,
     "wrong_net": lambda: single(net="VIN")[0],
     "no_label": lambda: single(net="")[0],
+    "two_nets": two_nets,
     "stray_device": stray_device,
     "ring_only": ring_only,
 }
@@ -240,6 +248,16 @@ WHOLE = (-5.0, -5.0, 12.0, 5.0)
 LEFT, RIGHT = (-5.0, -5.0, 4.0, 5.0), (4.0, -5.0, 12.0, 5.0)
 
 
+PLACE = r"\((\S+), (\S+)\) to \((\S+), (\S+)\) um"
+
+
+def failed_at(lines, pattern):
+    """The place in the first line, which must match pattern with PLACE in it."""
+    found = re.fullmatch(pattern, lines[0])
+    assert found, lines
+    return tuple(map(float, found.groups()))
+
+
 def check_case(cases, case, ring_layer="ptap", net="VSS", groups=None):
     groups = groups or [("devices", ring_layer, net, WHOLE)]
     return run_check(rules(cases, case, cases / f"{case}.gds", groups))
@@ -266,6 +284,7 @@ FAILS = [
     ("spacing_past", r"the ptap ring is 0\.265 um from the device at .*, under 0\.270 um"),
     ("wrong_net", r"the ptap ring at .* is on VIN, the rule asks for VSS"),
     ("no_label", r"the ptap ring at .* reaches no label, the rule asks for VSS"),
+    ("two_nets", r"the ptap ring at .* is on VIN and VSS, the rule asks for VSS"),
 ]
 
 
@@ -294,21 +313,18 @@ def test_bad_ring_fails_with_its_reason(cases, case, reason):
 def test_open_ring_fails_at_its_gap(cases, case, expected):
     code, lines = check_case(cases, case)
     assert code == 1
-    found = re.fullmatch(rf"{case} devices: FAIL ptap ring around the 1 devices at .* is open at "
-                         r"\((\S+), (\S+)\) to \((\S+), (\S+)\) um", lines[0])
-    assert found, lines
-    assert tuple(map(float, found.groups())) == pytest.approx(expected, abs=0.001)
+    place = failed_at(lines, rf"{case} devices: FAIL ptap ring around the 1 devices at .* is open at {PLACE}")
+    assert place == pytest.approx(expected, abs=0.001)
 
 
 @pytest.mark.parametrize("case, x", [("closer_on_left", 0.0), ("closer_on_right", 3 + DIFF_LENGTH)])
 def test_spacing_names_the_closest_device(cases, case, x):
     code, lines = check_case(cases, case)
     assert code == 1
-    found = re.fullmatch(rf"{case} devices: FAIL the ptap ring is 0\.250 um from the device at "
-                         r"\((\S+), (\S+)\) to \((\S+), (\S+)\) um, under 0\.270 um", lines[0])
-    assert found, lines
-    assert float(found.group(1)) == pytest.approx(x, abs=0.001)
-    assert float(found.group(3)) == pytest.approx(x, abs=0.001)
+    # the place is the device's edge that faces the ring
+    place = failed_at(lines, rf"{case} devices: FAIL the ptap ring is 0\.250 um from the device at {PLACE}, "
+                             r"under 0\.270 um")
+    assert place == pytest.approx((x, 0.0, x, DIFF_WIDTH), abs=0.001)
 
 
 # groups

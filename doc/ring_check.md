@@ -64,7 +64,7 @@ The 59 devices are the comparator's 59 fingers, dummies included. The fault miss
 | two devices 0.250 and 0.260 um from the ring, in both orders | the one at 0.250 um is named |
 | two groups with only the second unringed, in both orders | the unringed group is named, the other passes |
 | one ring around two groups, a device outside every window, overlapping windows, an empty window, a cell with no device | fail |
-| ring labelled VIN under a VSS rule, unlabelled ring | wrong net, no label |
+| ring labelled VIN under a VSS rule, unlabelled ring, ring labelled both VIN and VSS | wrong net, no label, two nets |
 | missing, empty, garbled or cut-short GDS, a cell not in the GDS, an unknown ring layer, rule files that are missing, broken or incomplete | fail |
 | the comparator as built, and with the missing_guard_ring patch | pass, and the pair fails while the other two pass |
 
