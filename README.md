@@ -43,7 +43,7 @@ The comparator is built, drawn clean in the kit's KLayout deck and Magic's full 
 | half_width_input fault | caught by comparator_offset_band (31.9 mV) |
 | comparator guard rings, `make check-rings` | pass, pair and nmos in ptap rings on VSS, pmos in an ntap ring on VIN |
 | missing_guard_ring fault | caught by `make check-rings`, which prints `comparator pair: FAIL no ptap ring around the 10 devices` |
-| .ci/run wall time, clean clone of 5e64a01 on this machine's 8 cores | 373 s in all, 287 s of it in `make signoff` |
+| .ci/run wall time, clean clone of d24b3b5 on this machine's 8 cores | 395 s in all, 317 s of it in `make signoff` |
 
 ## Packages
 
