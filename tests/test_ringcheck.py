@@ -272,19 +272,20 @@ PASSES = [
 ]
 
 FAILS = [
-    ("pmos_out_of_well", r"the devices at .* are not in the n-well of the ntap ring at .*"),
-    ("touching", r"the device at .* touches the ptap ring"),
-    ("metal_slot", r"the metal 1 of the ptap ring at .* is open at .*"),
-    ("mcon_side_missing", r"the mcon of the ptap ring at .* is open at .*"),
+    ("pmos_out_of_well", "ntap", "VIN", r"the devices at .* are not in the n-well of the ntap ring at .*"),
+    ("touching", "ptap", "VSS", r"the device at .* touches the ptap ring"),
+    ("metal_slot", "ptap", "VSS", r"the metal 1 of the ptap ring at .* is open at .*"),
+    ("mcon_side_missing", "ptap", "VSS", r"the mcon of the ptap ring at .* is open at .*"),
     # the third cut ends at x = -0.100 and the moved one starts 0.505 um later
-    ("licon_gap_past", r"the licon of the ptap ring at .* is open at \(-0\.100, -1\.130\) to \(0\.405, -0\.600\) um"),
-    ("no_cuts", r"the ptap ring at .* has no licon"),
-    ("wrong_type", r"the ring around the 1 devices at .* is ntap, the rule asks for ptap"),
-    ("pmos_in_ptap", r"device at .* is not NMOS, which a ptap ring guards"),
-    ("spacing_past", r"the ptap ring is 0\.265 um from the device at .*, under 0\.270 um"),
-    ("wrong_net", r"the ptap ring at .* is on VIN, the rule asks for VSS"),
-    ("no_label", r"the ptap ring at .* reaches no label, the rule asks for VSS"),
-    ("two_nets", r"the ptap ring at .* is on VIN and VSS, the rule asks for VSS"),
+    ("licon_gap_past", "ptap", "VSS",
+     r"the licon of the ptap ring at .* is open at \(-0\.100, -1\.130\) to \(0\.405, -0\.600\) um"),
+    ("no_cuts", "ptap", "VSS", r"the ptap ring at .* has no licon"),
+    ("wrong_type", "ptap", "VSS", r"the ring around the 1 devices at .* is ntap, the rule asks for ptap"),
+    ("pmos_in_ptap", "ptap", "VSS", r"device at .* is not NMOS, which a ptap ring guards"),
+    ("spacing_past", "ptap", "VSS", r"the ptap ring is 0\.265 um from the device at .*, under 0\.270 um"),
+    ("wrong_net", "ptap", "VSS", r"the ptap ring at .* is on VIN, the rule asks for VSS"),
+    ("no_label", "ptap", "VSS", r"the ptap ring at .* reaches no label, the rule asks for VSS"),
+    ("two_nets", "ptap", "VSS", r"the ptap ring at .* is on VIN and VSS, the rule asks for VSS"),
 ]
 
 
@@ -296,9 +297,9 @@ def test_good_ring_passes(cases, case, ring_layer, net):
                                             lines[0]), lines
 
 
-@pytest.mark.parametrize("case, reason", FAILS)
-def test_bad_ring_fails_with_its_reason(cases, case, reason):
-    code, lines = check_case(cases, case, *(("ntap", "VIN") if case == "pmos_out_of_well" else ()))
+@pytest.mark.parametrize("case, ring_layer, net, reason", FAILS)
+def test_bad_ring_fails_with_its_reason(cases, case, ring_layer, net, reason):
+    code, lines = check_case(cases, case, ring_layer, net)
     assert code == 1
     assert len(lines) == 1 and re.fullmatch(rf"{case} devices: FAIL {reason}", lines[0]), lines
 

@@ -153,12 +153,15 @@ class Layers:
         return sorted(names)
 
 
+def holes(polygon):
+    return [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
+
+
 def loops_around(region, inside):
     """Polygons of region with a hole that holds all of inside, innermost hole first."""
     found = []
     for polygon in region.each_merged():
-        for index in range(polygon.holes()):
-            hole = db.Region(db.Polygon(list(polygon.each_point_hole(index))))
+        for hole in holes(polygon):
             if (inside - hole).is_empty():
                 found.append((hole.area(), polygon, hole))
     return [(polygon, hole) for _, polygon, hole in sorted(found, key=lambda one: one[0])]
@@ -279,11 +282,10 @@ def check_group(layers, group, others):
         near = tap.interacting(db.Region(group.window))
         pieces = db.Region()
         for polygon in near.each_merged():
-            holes = [db.Region(db.Polygon(list(polygon.each_point_hole(index)))) for index in range(polygon.holes())]
-            if not holes:
+            if not polygon.holes():
                 pieces.insert(polygon)
                 continue
-            for hole in holes:
+            for hole in holes(polygon):
                 held = diffusion & hole
                 if not held.is_empty():
                     outside = diffusion - hole
