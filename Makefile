@@ -13,10 +13,15 @@ build: $(CELLS)
 $(CELLS):
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m yanlay.build $@ build/$@
 
+# A run that stops before writing its table leaves spec/table.md as it was. We delete the last run's table
+# first, since a run that stops early may not empty its folder. The recipe exits with signoff's status.
 signoff: build
-	signoff run signoff/ldo.toml; status=$$?; mkdir -p spec; \
-	{ echo "<!-- copied by make signoff from build/signoff/ldo/spec/table.md, written by signoff run signoff/ldo.toml -->"; \
-	  cat build/signoff/ldo/spec/table.md; } > spec/table.md; exit $$status
+	rm -f build/signoff/ldo/spec/table.md
+	signoff run signoff/ldo.toml; status=$$?; \
+	if [ -f build/signoff/ldo/spec/table.md ]; then mkdir -p spec; \
+	  { echo "<!-- copied by make signoff from build/signoff/ldo/spec/table.md, written by signoff run signoff/ldo.toml -->"; \
+	    cat build/signoff/ldo/spec/table.md; } > spec/table.md; \
+	fi; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q
