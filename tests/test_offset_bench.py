@@ -5,19 +5,16 @@ from pathlib import Path
 
 import pytest
 
-from yanlay import build
+from yanlay import build, decks
 
 ROOT = Path(__file__).resolve().parent.parent
-KIT_LIB = re.compile(r"^\.lib \S+/sky130\.lib\.spice tt$", re.M)
 
 
 def offset_with_series_source(folder, millivolts):
     """Run the offset bench on the schematic with a source of millivolts between the INP pin and the gate."""
     build.write("comparator", folder / "build/comparator")
-    deck = (ROOT / "benches/offset.sp").read_text()
-    assert KIT_LIB.search(deck), "the offset bench no longer loads the kit's tt models"
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    deck = KIT_LIB.sub(f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt", deck)
+    deck = decks.rewrite((ROOT / "benches/offset.sp").read_text(), "tt", [],
+                         folder / "build/comparator/comparator.spice")
     instance = "Xdut VIN VSS CLK INP INN UP UP_B comparator"
     assert instance in deck
     deck = deck.replace(instance, f"Xdut VIN VSS CLK INP_GATE INN UP UP_B comparator\nVshift INP_GATE INP {millivolts}m")

@@ -17,13 +17,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from yanlay import build  # noqa: E402
+from yanlay import build, decks  # noqa: E402
 
 WORK = ROOT / "build/studies/comparator_sizing"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 CORNERS = {"tt": ("tt", 27, 0.7), "ss": ("ss", 27, 0.7), "ff_hot": ("ff", 85, 0.735),
            "sf_cold": ("sf", 0, 0.665), "fs_hot": ("fs", 85, 0.735)}
-KIT_LINE = re.compile(r"^\.lib \S+ tt$", re.M)
 
 
 def extract(tag, sizes):
@@ -38,9 +36,7 @@ def extract(tag, sizes):
 
 
 def deck(bench, folder, section, lines):
-    text = (ROOT / "benches" / bench).read_text()
-    text = KIT_LINE.sub(f".lib {LIBRARY} {section}\n" + "\n".join(lines), text)
-    return text.replace(".include ../build/comparator/comparator.spice", f".include {folder}/comparator.spice")
+    return decks.rewrite((ROOT / "benches" / bench).read_text(), section, lines, folder / "comparator.spice")
 
 
 def ngspice(run, text):
