@@ -78,10 +78,12 @@ meas tran down_rise trig v(clk) val=$&half fall=1 td=300n targ v(up_b) val=$&hig
 let delay = max(max(up_rise, down_fall), max(up_fall, down_rise)) * 1e9
 echo delay_ns = $&delay
 
-* energy per decision over two whole periods
+* energy per decision and mean supply current over two whole periods
 meas tran supply_charge integ i(vsupply) from=200n to=400n
 let energy = -supply_charge * supply / 2 * 1e15
 echo energy_fj = $&energy
+let current = -supply_charge / 200e-9 * 1e6
+echo current_ua = $&current
 .endc
 
 .end
