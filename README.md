@@ -19,7 +19,7 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 | Path | What it holds |
 |---|---|
-| yanlay/ | the library: tech, magic, mos, diffpair, guardring, assembly, netlist, and ringcheck, the guard-ring check |
+| yanlay/ | the library: tech, magic, mos, diffpair, guardring, assembly, netlist and decks, with ringcheck, the guard-ring check, and netcaps, the net capacitance report |
 | yanlay/cells/ | cells built from the library, one module a cell |
 | benches/ | plain ngspice decks that `signoff` runs on the extracted cells |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
@@ -32,7 +32,7 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 ## Status
 
-The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its specification rows on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses.
+The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's delay and supply current rows are pending too, until its new layout.
 
 | Item | Result |
 |---|---|
