@@ -20,8 +20,12 @@ def test_every_port_is_labelled_on_metal_in_order(cell):
         assert labels[port].port == index + 1
 
 
+def group(cell, name):
+    return next(one for one in cell.groups if one.name == name)
+
+
 def pair_fingers(cell):
-    pair = cell.groups[0].strips[0]
+    pair = group(cell, "pair").strips[0]
     return pair, [(finger.device, pair.gate_x(index) + pair.l / 2) for index, finger in enumerate(pair.fingers)]
 
 
@@ -38,12 +42,33 @@ def test_pair_is_common_centroid_with_dummies_at_both_ends(cell):
 
 
 def test_pair_sits_alone_in_its_own_ring(cell):
-    group = cell.groups[0]
-    assert [strip.name for strip in group.strips] == ["MI"]
-    inner = group.ring.inner
-    box = group.strips[0].extent.moved(group.offsets[0], 0)
+    pair = group(cell, "pair")
+    assert [strip.name for strip in pair.strips] == ["MI"]
+    inner = pair.ring.inner
+    box = pair.strips[0].extent.moved(pair.offsets[0], 0)
     assert inner.x0 < box.x0 and inner.y0 < box.y0 and inner.x1 > box.x1 and inner.y1 > box.y1
-    assert group.ring.kind == "psub" and group.ring_net == "VSS"
+    assert pair.ring.kind == "psub" and pair.ring_net == "VSS"
+
+
+@pytest.mark.parametrize("name, latch", [("core_n", "MLN1N2"), ("core_p", "MLP1P2")])
+def test_second_stage_rows_mirror_about_the_pair_axis(cell, name, latch):
+    row = group(cell, name)
+    names = [strip.name for strip in row.strips]
+    middle = names.index(latch)
+    assert len(names) == 2 * middle + 1
+    axis = comparator.axis(group(cell, "pair").strips[0])
+    for index in range(len(names)):
+        strip, twin = row.strips[index], row.strips[-1 - index]
+        left = row.offsets[index]
+        right = row.offsets[-1 - index] + twin.length
+        assert left + right == pytest.approx(2 * axis, abs=1e-6), (strip.name, twin.name)
+        if index < middle:
+            assert strip.name[:-1] == twin.name[:-1] and {strip.name[-1], twin.name[-1]} == {"1", "2"}
+
+
+def test_critical_nets_stay_out_of_the_logic_rows(cell):
+    for name in ("logic_n", "logic_p"):
+        assert not set(group(cell, name).nets) & {"DIP", "DIN", "LP", "LN", "TAIL"}
 
 
 def test_schematic_has_one_instance_per_finger_and_no_multiplier(cell):

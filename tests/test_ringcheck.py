@@ -439,12 +439,15 @@ def comparator_rules(folder, gds):
     return path
 
 
+GROUPS = ("logic_p", "logic_n", "core_p", "core_n", "pair")
+
+
 def test_comparator_rings_pass(tmp_path):
     made = build.write("comparator", tmp_path / "comparator")
     build.run_magic(made.name, tmp_path / "comparator")
     code, lines = run_check(comparator_rules(tmp_path, tmp_path / "comparator/comparator.gds"))
     assert code == 0, lines
-    assert [line.split(":")[0] for line in lines] == ["comparator pair", "comparator nmos", "comparator pmos"]
+    assert [line.split(":")[0] for line in lines] == [f"comparator {name}" for name in GROUPS]
 
 
 def test_missing_guard_ring_fault_is_caught(tmp_path, patched_copy):
@@ -453,5 +456,6 @@ def test_missing_guard_ring_fault_is_caught(tmp_path, patched_copy):
                    cwd=copy, check=True, capture_output=True, env=dict(os.environ, PYTHONPATH=str(copy)))
     code, lines = run_check(comparator_rules(tmp_path, copy / "build/comparator/comparator.gds"))
     assert code == 1
-    assert lines[0].startswith("comparator pair: FAIL no ptap ring around the 10 devices")
-    assert lines[1].startswith("comparator nmos: PASS") and lines[2].startswith("comparator pmos: PASS")
+    verdicts = dict(line.split(": ", 1) for line in lines)
+    assert verdicts["comparator pair"].startswith("FAIL no ptap ring around the 10 devices")
+    assert all(verdicts[f"comparator {name}"].startswith("PASS") for name in GROUPS if name != "pair")
