@@ -1,4 +1,4 @@
-"""Delay and energy of comparator sizings on their extracted layouts, at chosen corners.
+"""Delay, energy, current and wiring of comparator sizings on their extracted layouts, at chosen corners.
 
 Each variant is built into build/comparator, extracted with `signoff extract`, and
 copied to build/studies/comparator_sizing/VARIANT before the next one is built, so
@@ -17,7 +17,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
-from yanlay import build, decks  # noqa: E402
+from yanlay import build, decks, netcaps  # noqa: E402
 
 WORK = ROOT / "build/studies/comparator_sizing"
 CORNERS = {"tt": ("tt", 27, 0.7), "ss": ("ss", 27, 0.7), "ff_hot": ("ff", 85, 0.735),
@@ -49,22 +49,39 @@ def ngspice(run, text):
     return result.stdout
 
 
-def delay(folder, corner):
+FIGURES = {"delay.sp": ("delay_ns", "energy_fj", "current_ua"), "leakage.sp": ("leak_clk_high_ua", "leak_clk_low_ua")}
+CRITICAL = ("dip", "din", "lp", "ln", "tail")
+
+
+def run(folder, corner, bench="delay.sp"):
     process, temp, vdd = CORNERS[corner]
-    text = deck("delay.sp", folder, process, [f".temp {temp}"]).replace(".param vdd=0.7", f".param vdd={vdd}")
-    out = ngspice(folder / corner, text)
-    values = dict(re.findall(r"^(delay_ns|energy_fj) = (\S+)", out, re.M))
-    return {name: float(values[name]) if name in values else None for name in ("delay_ns", "energy_fj")}
+    text = deck(bench, folder, process, [f".temp {temp}"]).replace(".param vdd=0.7", f".param vdd={vdd}")
+    out = ngspice(folder / f"{Path(bench).stem}_{corner}", text)
+    values = dict(re.findall(r"^(\w+) = (\S+)", out, re.M))
+    return {name: float(values[name]) if name in values else None for name in FIGURES[bench]}
+
+
+def delay(folder, corner):
+    return run(folder, corner)
+
+
+def wiring(folder):
+    caps = netcaps.net_caps((folder / "comparator.spice").read_text())
+    return {net: round(float(caps[net]), 2) for net in CRITICAL}
 
 
 def main():
     variants = json.loads(Path(sys.argv[1]).read_text())
     corners = sys.argv[2].split(",") if len(sys.argv) > 2 else ["tt", "ss"]
+    benches = sys.argv[3].split(",") if len(sys.argv) > 3 else ["delay.sp"]
     folders = {tag: extract(tag, sizes) for tag, sizes in variants.items()}
+    for tag, folder in folders.items():
+        print(tag, "wiring_ff", wiring(folder), flush=True)
     with ThreadPoolExecutor(6) as pool:
-        runs = {(tag, corner): pool.submit(delay, folder, corner) for tag, folder in folders.items() for corner in corners}
-        for (tag, corner), run in runs.items():
-            print(tag, corner, run.result(), flush=True)
+        runs = {(tag, corner, bench): pool.submit(run, folder, corner, bench)
+                for tag, folder in folders.items() for corner in corners for bench in benches}
+        for (tag, corner, bench), result in runs.items():
+            print(tag, corner, result.result(), flush=True)
 
 
 if __name__ == "__main__":

@@ -32,18 +32,20 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 ## Status
 
-The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's delay and supply current rows are pending too, until its new layout.
+The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows and its delay row on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.1 to 8.1 uA against 2 uA.
 
 | Item | Result |
 |---|---|
 | Verdict | SIGNOFF OPEN, with only the rows of signoff/pending failing |
-| comparator drc, lvs, pex | pass, 878.7 um2 |
-| comparator_offset | 4.71 mV sigma at tt over 30 samples, met |
-| comparator_offset_band | -14.08 to 14.17 mV, met |
-| half_width_input fault | caught by comparator_offset_band (31.9 mV) |
-| comparator guard rings, `make check-rings` | pass, pair and nmos in ptap rings on VSS, pmos in an ntap ring on VIN |
+| comparator drc, lvs, pex | pass, 1092.7 um2, 132.2 fF of wiring |
+| comparator_offset | 3.31 mV sigma at tt over 30 samples, met |
+| comparator_offset_band | -9.77 to 10.07 mV, met |
+| comparator_delay | 11.16 to 36.05 ns over the five corners, met |
+| comparator_current | 2.09 to 8.06 uA over the five corners, missed and pending |
+| half_width_input fault | caught by comparator_offset_band (27.3 mV) |
+| comparator guard rings, `make check-rings` | pass, pair, core_n and logic_n in ptap rings on VSS, core_p and logic_p in ntap rings on VIN |
 | missing_guard_ring fault | caught by `make check-rings`, which prints `comparator pair: FAIL no ptap ring around the 10 devices` |
-| .ci/run wall time, clean clone of d24b3b5 on this machine's 8 cores | 395 s in all, 317 s of it in `make signoff` |
+| .ci/run wall time, clean clone on this machine's 8 cores | to be filled from the run below |
 
 ## Packages
 

@@ -35,19 +35,21 @@ Every device of a listed cell has to be in exactly one window. A device in no wi
 
 ## Report
 
-The check prints one line for each group, such as `comparator pair: PASS ptap ring on VSS at (-0.930, 0.000) to (25.390, 8.850) um around 10 devices`, and a FAIL line gives the reason and the place in um. Where a ring is open, the place is the largest part missing from the box that the ring's pieces span, so for a ring with one side gone it is the mouth of what is left. A missing, empty or unreadable GDS, a cell not in the GDS, a ring layer other than ptap or ntap, or a rule file that can't be read fails with its own line. The check exits with 1 on any failing line and with 2 on a rule file that can't be read.
+The check prints one line for each group, such as `comparator pair: PASS ptap ring on VSS at (-0.930, 31.850) to (25.390, 41.000) um around 10 devices`, and a FAIL line gives the reason and the place in um. Where a ring is open, the place is the largest part missing from the box that the ring's pieces span, so for a ring with one side gone it is the mouth of what is left. A missing, empty or unreadable GDS, a cell not in the GDS, a ring layer other than ptap or ntap, or a rule file that can't be read fails with its own line. The check exits with 1 on any failing line and with 2 on a rule file that can't be read.
 
 ## Results
 
-`make check-rings` on the comparator as built from this tree passes all three rings.
+`make check-rings` on the comparator as built from this tree passes all five rings.
 
 | Group | Ring | Net | Ring outline (um) | Devices |
 |---|---|---|---|---|
-| pair | ptap | VSS | (-0.930, 0.000) to (25.390, 8.850) | 10 |
-| nmos | ptap | VSS | (-0.930, 10.050) to (26.330, 17.020) | 20 |
-| pmos | ntap | VIN | (-0.930, 18.400) to (31.750, 26.290) | 29 |
+| logic_p | ntap | VIN | (4.835, 0.180) to (17.700, 6.500) | 10 |
+| logic_n | ptap | VSS | (3.355, 7.880) to (13.790, 14.240) | 9 |
+| core_p | ntap | VIN | (4.835, 15.620) to (20.125, 22.820) | 10 |
+| core_n | ptap | VSS | (3.355, 24.200) to (21.605, 30.650) | 12 |
+| pair | ptap | VSS | (-0.930, 31.850) to (25.390, 41.000) | 10 |
 
-The 59 devices are the comparator's 59 fingers, dummies included. The fault missing_guard_ring draws the pair without its ring, and the check then prints `comparator pair: FAIL no ptap ring around the 10 devices`, which is the line that its [[fault]] entry in signoff/ldo.toml waits for.
+The 51 devices are the comparator's 51 fingers, dummies included. The fault missing_guard_ring draws the pair without its ring, and the check then prints `comparator pair: FAIL no ptap ring around the 10 devices`, which is the line that its [[fault]] entry in signoff/ldo.toml waits for.
 
 ## Tests
 
@@ -66,7 +68,7 @@ The 59 devices are the comparator's 59 fingers, dummies included. The fault miss
 | one ring around two groups, a device outside every window, overlapping windows, an empty window, a cell with no device | fail |
 | ring labelled VIN under a VSS rule, unlabelled ring, ring labelled both VIN and VSS | wrong net, no label, two nets |
 | missing, empty, garbled or cut-short GDS, a cell not in the GDS, an unknown ring layer, rule files that are missing, broken or incomplete | fail |
-| the comparator as built, and with the missing_guard_ring patch | pass, and the pair fails while the other two pass |
+| the comparator as built, and with the missing_guard_ring patch | pass, and the pair fails while the other four pass |
 
 ## Limits of the check
 
