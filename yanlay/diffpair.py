@@ -18,13 +18,11 @@ def pattern(units):
     return "ABBA" * (units // 2)
 
 
-def common_centroid(name, kind, w, l, nf, gates, drains, tail, dummy_gate, body, dummies=1, pins_below=False,
-                    tail_pin=-1):
+def common_centroid(name, kind, w, l, nf, gates, drains, tail, dummy_gate, body, dummies=1, pins_below=False):
     """A pair of nf fingers a side: gates and drains are (A, B) pairs of nets.
 
     With pins_below the tail's columns are joined in local interconnect under
-    the strip and only one of them, the middle one unless tail_pin names
-    another, is brought out.
+    the strip and only the middle one is brought out.
     """
     if not isinstance(nf, int) or nf < 4 or nf % 4:
         raise RuleError(f"{name}.nf", nf, "common centroid",
@@ -43,5 +41,4 @@ def common_centroid(name, kind, w, l, nf, gates, drains, tail, dummy_gate, body,
     for _ in range(dummies):
         fingers.append(Finger(dummy_gate, f"{name}D", tail))
         diffusions.append(tail)
-    return Strip(kind, w, l, fingers, diffusions, body, name, pins_below, tail if pins_below else "",
-                 strap_pin=tail_pin)
+    return Strip(kind, w, l, fingers, diffusions, body, name, pins_below, tail if pins_below else "")

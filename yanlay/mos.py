@@ -76,7 +76,6 @@ class Strip:
     strap: str = ""
     sides: dict = field(default_factory=dict)
     rail: str = ""
-    strap_pin: int = -1
     gate_order: tuple = ()
     layout: Layout = None
     devices: list = field(default_factory=list)
@@ -143,8 +142,8 @@ class Strip:
             lay.paint(layers["gate"], Rect(self.gate_x(index), 0, self.gate_x(index) + self.finger_l(index), w))
         strapped = [index for index, net in enumerate(self.diffusions) if net == self.strap]
         if strapped:
-            # the strapped column that carries the net's one pin, the middle one unless chosen
-            brought = strapped[self.strap_pin] if self.strap_pin >= 0 else strapped[len(strapped) // 2]
+            # the middle strapped column carries the net's one pin
+            brought = strapped[len(strapped) // 2]
         top_level = w + LEVEL_START + (len(gates) - 1) * LEVEL_PITCH
         self.top = top_level + CUT + 0.3
         self.bottom = -(STRAP_BOTTOM + 0.2) if self.strap else -0.2
