@@ -34,6 +34,8 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows and its delay row on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.1 to 8.1 uA against 2 uA.
 
+The figures below come from `signoff run signoff/ldo.toml` in the clean-clone run of .ci/run named in the last row.
+
 | Item | Result |
 |---|---|
 | Verdict | SIGNOFF OPEN, with only the rows of signoff/pending failing |
@@ -45,7 +47,7 @@ The comparator is built, drawn clean in the kit's KLayout deck and Magic's full 
 | half_width_input fault | caught by comparator_offset_band (27.3 mV) |
 | comparator guard rings, `make check-rings` | pass, pair, core_n and logic_n in ptap rings on VSS, core_p and logic_p in ntap rings on VIN |
 | missing_guard_ring fault | caught by `make check-rings`, which prints `comparator pair: FAIL no ptap ring around the 10 devices` |
-| .ci/run wall time, clean clone on this machine's 8 cores | to be filled from the run below |
+| .ci/run wall time, clean clone of cc4eefd on this machine's 8 cores | 376 s in all, 267 s of it in `make signoff` |
 
 ## Packages
 
