@@ -99,7 +99,7 @@ We made three attempts.
 
 1. A PMOS-input second stage, with the drive devices as PMOS in series with the latch PMOS, NMOS reset devices on CLK and no latch tail, and with the first-stage tail stopped by two switches on SET_B and CLEAR_B once the latch had decided. With no crowbar path it drew 1.75 uA at ff_hot and 1.56 uA at fs_hot, with 94 fJ per decision at tt. The latch regenerated slowly, though, because the NMOS cross pair turns on only once LP and LN reach about 0.3 V against both PMOS stacks pulling up. The fastest sizing we tried took 37.4 ns at tt and 2.4 uA at ff_hot, and gave no settled decision at ss or sf_cold. These were scratch runs of an earlier state of this change, and are not in the tree.
 2. The NMOS drive of the last landing with the same tail stop. The stop leaves DIP and DIN at 0.15 to 0.3 V, so the drive devices stay partly on while the latch tail holds the winning side high. With CLK held low the supply current at ff_hot rose to 5.4 uA, and to 10.4 uA at fs_hot. This too was a scratch run that is not in the tree.
-3. The NMOS drive with no stop, sized step by step in `studies/comparator_sizing/compact_variants.json`. `studies/comparator_sizing/delay_study.py compact_variants.json tt,ss,ff_hot,sf_cold,fs_hot delay.sp,leakage.sp` builds, extracts and runs each variant, and `offset_study.py` runs the offset bench over mismatch seeds 1 to 30. Each variant adds one change to the one above it.
+3. The NMOS drive with no stop, sized step by step in `studies/comparator_sizing/compact_variants.json`. `python3 studies/comparator_sizing/delay_study.py studies/comparator_sizing/compact_variants.json tt,ss,ff_hot,sf_cold,fs_hot delay.sp,leakage.sp`, run from the project's root, builds, extracts and runs each variant. `offset_study.py` runs the offset bench over mismatch seeds 1 to 30, and we ran it for the last three variants only. Each variant adds one change to the one above it.
 
 | Variant | Change | Delay tt, ss, ff_hot, sf_cold, fs_hot (ns) | Energy at tt (fJ) | Current ff_hot, fs_hot (uA) | Sigma (mV) |
 |---|---|---|---|---|---|
