@@ -10,6 +10,7 @@ mirrored, so that its channel faces the NMOS groups below it.
 """
 
 from dataclasses import dataclass, field
+from functools import cache
 
 from .guardring import CLEARANCE, WIDTH as RING_WIDTH, Ring
 from .magic import Layout, Rect
@@ -42,6 +43,17 @@ def _via2(lay, x, y):
     lay.paint("via2", Rect(x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF))
 
 
+def row_offsets(strips, start=0.0):
+    """The x shift of each strip in a row laid from start, each a strip gap after the last."""
+    offsets, cursor = [], start
+    for strip in strips:
+        box = strip.extent
+        dx = round(cursor - box.x0, 3)
+        offsets.append(dx)
+        cursor = round(box.x1 + dx + STRIP_GAP, 3)
+    return offsets
+
+
 @dataclass
 class Group:
     """One row of strips of one kind, its channel and its ring."""
@@ -63,19 +75,15 @@ class Group:
                 raise RuleError(f"{self.name}.{strip.name}.kind", strip.kind, "one kind a group",
                                 f"group {self.name} holds {self.kind} strips only")
         self.layout = Layout(self.name)
-        self.pins, self.offsets, self.rail_pins = [], [], []
-        cursor = self.start
-        for strip in self.strips:
-            box = strip.extent
-            dx = round(cursor - box.x0, 3)
+        self.pins, self.rail_pins = [], []
+        self.offsets = row_offsets(self.strips, self.start)
+        for strip, dx in zip(self.strips, self.offsets):
             self.layout.add(strip.layout, dx, 0)
-            self.offsets.append(dx)
             self.pins += [(pin.net, round(pin.x + dx, 3), pin.end) for pin in strip.pins]
             self.rail_pins += [(pin.net, round(pin.x + dx, 3), pin.end) for pin in strip.rail_pins]
             if any(pin.net != self.ring_net for pin in strip.rail_pins):
                 raise RuleError(f"{self.name}.{strip.name}.rail", strip.rail, "rail on the ring's net",
                                 f"a rail column of group {self.name} rises to its {self.ring_net} ring")
-            cursor = round(box.x1 + dx + STRIP_GAP, 3)
         self.nets = list(dict.fromkeys([net for net, _, _ in self.pins] + [self.ring_net]))
         below = {strip.pins_below for strip in self.strips}
         if len(below) != 1:
@@ -237,6 +245,7 @@ class Cell:
                     return x
             raise RuleError(f"{self.name}.trunks.{net}", None, "trunk pitch", "no free place for the trunk")
 
+        @cache
         def best(net):
             edges = sorted({edge for span in spans.get(net, [(0.0, 0.0)]) for edge in span})
             low = min(edges) - 6 * ISOLATION

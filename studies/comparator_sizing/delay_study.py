@@ -61,10 +61,6 @@ def run(folder, corner, bench="delay.sp"):
     return {name: float(values[name]) if name in values else None for name in FIGURES[bench]}
 
 
-def delay(folder, corner):
-    return run(folder, corner)
-
-
 def wiring(folder):
     caps = netcaps.net_caps((folder / "comparator.spice").read_text())
     return {net: round(float(caps[net]), 2) for net in CRITICAL}

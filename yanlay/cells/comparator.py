@@ -4,7 +4,7 @@ CLK falling starts a decision and CLK high resets both stages, so the SR latch
 holds the last decision through the reset half. UP is high when INP is below INN.
 """
 
-from ..assembly import STRIP_GAP, Cell, Group
+from ..assembly import Cell, Group, row_offsets
 from ..diffpair import common_centroid
 from ..mos import Finger, Strip, device_strip
 
@@ -44,12 +44,10 @@ def axis(pair):
 
 def middle_of(strips, name):
     """Where the middle of the named strip falls in a row of strips laid from x = 0."""
-    cursor = 0.0
-    for strip in strips:
-        box = strip.extent
+    for strip, dx in zip(strips, row_offsets(strips)):
         if strip.name == name:
-            return cursor + (box.x1 - box.x0) / 2
-        cursor += box.x1 - box.x0 + STRIP_GAP
+            box = strip.extent
+            return dx + (box.x0 + box.x1) / 2
     raise KeyError(name)
 
 
