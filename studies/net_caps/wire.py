@@ -73,16 +73,16 @@ def main():
     area_cap, perimeter_cap = coefficients()
     totals = netcaps.net_caps((WORK / "wire.spice").read_text(), "wire.spice")
     print(f"extract style {style.group(1)}; metal1 to substrate {area_cap} aF/um2 and {perimeter_cap} aF/um")
-    print("net     width um  length um  area um2  perimeter um  hand fF  netcaps fF  ratio")
+    print("net     width um  length um  area um2  perimeter um  calc fF  netcaps fF  ratio")
     worst = 0.0
     for net, rect in SHAPES.items():
         width, length = rect.y1 - rect.y0, rect.x1 - rect.x0
         area, perimeter = width * length, 2 * (width + length)
-        hand = (area * area_cap + perimeter * perimeter_cap) / 1000
+        calculated = (area * area_cap + perimeter * perimeter_cap) / 1000
         extracted = float(totals[net.lower()])
-        worst = max(worst, abs(extracted / hand - 1))
-        print(f"{net:7} {width:8.2f}  {length:9.2f}  {area:8.1f}  {perimeter:12.2f}  {hand:7.3f}  {extracted:10.3f}"
-              f"  {extracted / hand:5.3f}")
+        worst = max(worst, abs(extracted / calculated - 1))
+        print(f"{net:7} {width:8.2f}  {length:9.2f}  {area:8.1f}  {perimeter:12.2f}  {calculated:7.3f}  {extracted:10.3f}"
+              f"  {extracted / calculated:5.3f}")
     print(f"largest difference {worst:.1%}")
     return 0 if worst < 0.05 else 1
 

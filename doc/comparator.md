@@ -57,7 +57,7 @@ The critical nets carry the following wiring after extraction. The figures are n
 | LN | 7.62 | 13.0 | 3 |
 | TAIL | 9.31 | 13.2 | 3 |
 
-The last layout's column sums the same capacitors in the netlist that `signoff extract` gave for the last landing's tree. The five nets carry 13 to 41 % less wiring than there, and each pair of twins is matched within 0.02 fF, against 1.4 fF between DIP and DIN before. None meets the 3 fF target, and each is listed in signoff/pending. An extraction of the pair's row by itself, in a scratch run that is not in the tree, gave 3.2 fF on DIP, 2.4 fF on DIN and 5.3 fF on TAIL before any route to the other rows. Most of it is the drain and tail columns beside the 2 um gates and the 21 um tail strap, so with 24 um2 of gate a side the pair alone uses up the target. On LP and LN each gate or drain terminal with its stub and via costs 0.4 to 0.9 fF, and each net has seven of them in the two core rows. Reaching 3 fF there needs fewer terminals on the latch nets or a hand-drawn latch without channel tracks.
+The last layout's column sums the same capacitors in the netlist that `signoff extract` gave for the last landing's tree. The five nets carry 13 to 41 % less wiring than there, and each pair of twins is matched within 0.02 fF, against 1.4 fF between DIP and DIN before. None meets the 3 fF target, and each is listed in signoff/pending. An extraction of the pair's row by itself, in a scratch run that is not in the tree, gave 3.2 fF on DIP, 2.4 fF on DIN and 5.3 fF on TAIL before any route to the other rows. Most of it is the drain and tail columns beside the 2 um gates and the 21 um tail strap, so with 24 um2 of gate a side the pair alone uses up the target. On LP and LN each gate or drain terminal with its stub and via costs 0.4 to 0.9 fF, and each net has seven of them in the two core rows. Reaching 3 fF there needs fewer terminals on the latch nets or a latch drawn as one custom cell without channel tracks.
 
 ## Results
 
