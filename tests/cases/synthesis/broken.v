@@ -1,0 +1,6 @@
+module broken (
+  input  A,
+  output Y
+);
+  assign Y = A &;
+endmodule

@@ -1,0 +1,338 @@
+`timescale 1ns/1ps
+
+// Behavioural regulator around fast_control and controller: the switch array
+// as per-Wq current tables, 1 nF, an ideal load, the comparator and the replica.
+module regulator_tb;
+  parameter TRIAL = 2;
+  parameter FINE_PERIOD = 2;
+  parameter STEP_BACK = 1;
+
+  `include "unit_currents.vh"
+
+  localparam real VREF = 0.6;
+  localparam real STEP_NS = 0.5;
+  localparam real C_OUT_NF = 1.0;
+  localparam real ARRAY_WQ = 343.75;
+  localparam integer MAX_EVENTS = 64;
+  localparam integer KIND_RESET_B = 0, KIND_EN = 1, KIND_LOAD_UA = 2, KIND_LOAD_WQ = 3,
+                     KIND_RAMP_UA = 4, KIND_RAMP_WQ = 5, KIND_FORCE_ON = 6;
+
+  // comparator delay per corner, ns, from the comparator's delay row in signoff run
+  real decision_delay [0:4];
+  initial begin
+    decision_delay[0] = 19.59;
+    decision_delay[1] = 33.28;
+    decision_delay[2] = 11.16;
+    decision_delay[3] = 36.05;
+    decision_delay[4] = 22.81;
+  end
+
+  // stimulus
+  reg [8*64:1] stimulus_file, trace_file;
+  reg [8*16:1] word, corner_name, kind_name;
+  integer      corner, cclk_every, seed, stop_ns;
+  real         offset_mv;
+  integer      event_count;
+  integer      event_time [0:MAX_EVENTS-1];
+  integer      event_kind [0:MAX_EVENTS-1];
+  real         event_value [0:MAX_EVENTS-1];
+  integer      event_duration [0:MAX_EVENTS-1];
+  integer      fd, tf, status, t, duration;
+  real         value;
+  reg          ready = 1'b0;
+  real         vout = 0.0, vmin = 0.0, vmax = 0.0, load_ua = 0.0, ramp_from = 0.0, ramp_to = 0.0;
+
+  // block and bench signals
+  reg         CLK = 1'b1;
+  reg         RESET_B = 1'b0;
+  reg         EN = 1'b0;
+  reg         UP = 1'b0;
+  reg         force_on = 1'b0;
+  wire        DONE, CCLK, RUN, LOCKED, UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q, RUN_Q;
+  wire [3:0]  SEG_C, SEG_M, SEG_F;
+  wire [4:0]  SEG_Q;
+  wire [11:0] CODE, ctrl_code;
+
+  fast_control #(.TRIAL(TRIAL), .FINE_PERIOD(FINE_PERIOD), .STEP_BACK(STEP_BACK)) dut (
+    .CLK(CLK), .RESET_B(RESET_B), .EN(EN), .UP(UP), .DONE(DONE), .RUN(RUN),
+    .CTRL_CODE(ctrl_code), .SEG_C(SEG_C), .SEG_M(SEG_M), .SEG_F(SEG_F), .SEG_Q(SEG_Q),
+    .CODE(CODE), .CCLK(CCLK), .UP_Q(UP_Q), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q),
+    .LOCKED_Q(LOCKED_Q), .RUN_Q(RUN_Q), .LOCKED(LOCKED)
+  );
+
+  controller ctrl (
+    .CCLK(CCLK), .RESET_B(RESET_B), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q),
+    .LOCKED_Q(LOCKED_Q), .CODE_IN(CODE), .CODE(ctrl_code), .RUN(RUN)
+  );
+
+  // read the stimulus
+  initial begin
+    if (!$value$plusargs("stimulus=%s", stimulus_file) || !$value$plusargs("trace=%s", trace_file)) begin
+      $display("ERROR give +stimulus=FILE and +trace=FILE");
+      $finish;
+    end
+    fd = $fopen(stimulus_file, "r");
+    if (fd == 0) begin
+      $display("ERROR cannot open the stimulus %0s", stimulus_file);
+      $finish;
+    end
+    status = $fscanf(fd, "corner %s\n", corner_name);
+    status = status + $fscanf(fd, "cclk_every %d\n", cclk_every);
+    status = status + $fscanf(fd, "seed %d\n", seed);
+    status = status + $fscanf(fd, "offset_mv %f\n", offset_mv);
+    status = status + $fscanf(fd, "stop_ns %d\n", stop_ns);
+    if (status != 5) begin
+      $display("ERROR the stimulus header does not read as corner, cclk_every, seed, offset_mv, stop_ns");
+      $finish;
+    end
+    case (corner_name)
+      "tt": corner = 0;
+      "ss": corner = 1;
+      "ff_hot": corner = 2;
+      "sf_cold": corner = 3;
+      "fs_hot": corner = 4;
+      default: begin
+        $display("ERROR unknown corner %0s", corner_name);
+        $finish;
+      end
+    endcase
+    if (cclk_every != 0 && (cclk_every < 2 || cclk_every > 15)) begin
+      $display("ERROR cclk_every %0d is neither 0 nor 2 to 15", cclk_every);
+      $finish;
+    end
+    event_count = 0;
+    begin : reading
+      forever begin
+        status = $fscanf(fd, "%s", word);
+        if (status != 1) begin
+          $display("ERROR the stimulus ends without its end line");
+          $finish;
+        end
+        if (word == "end")
+          disable reading;
+        if (word != "at" || event_count == MAX_EVENTS) begin
+          $display("ERROR stimulus line %0d does not read as an event", event_count + 1);
+          $finish;
+        end
+        status = $fscanf(fd, "%d %s %f", t, kind_name, value);
+        duration = 0;
+        case (kind_name)
+          "reset_b": event_kind[event_count] = KIND_RESET_B;
+          "en": event_kind[event_count] = KIND_EN;
+          "load_ua": event_kind[event_count] = KIND_LOAD_UA;
+          "load_wq": event_kind[event_count] = KIND_LOAD_WQ;
+          "ramp_ua": event_kind[event_count] = KIND_RAMP_UA;
+          "ramp_wq": event_kind[event_count] = KIND_RAMP_WQ;
+          "force_on": event_kind[event_count] = KIND_FORCE_ON;
+          default: status = 0;
+        endcase
+        if (status == 3 && (kind_name == "ramp_ua" || kind_name == "ramp_wq"))
+          status = status + $fscanf(fd, "%d", duration) - 1;
+        if (status != 3 || t % 100 != 0 || duration % 100 != 0 || duration < 0
+            || (event_count > 0 && t < event_time[event_count - 1])) begin
+          $display("ERROR stimulus event %0d does not read as at T KIND VALUE [DURATION] in order", event_count + 1);
+          $finish;
+        end
+        event_time[event_count] = t;
+        event_value[event_count] = value;
+        event_duration[event_count] = duration;
+        event_count = event_count + 1;
+      end
+    end
+    $fclose(fd);
+    ready = 1'b1;
+  end
+
+  // clock: rising edges at multiples of 100 ns
+  always #50 CLK = ~CLK;
+
+  // comparator, deciding on the falling edge
+  reg decision;
+  always @(negedge CLK) begin
+    decision = vout < VREF + offset_mv * 1e-3;
+    UP <= #(decision_delay[corner]) decision;
+  end
+
+  // replica: a transition launched on each CCLK edge arrives after the drawn delay
+  reg     launch = 1'b0, arrival = 1'b0;
+  integer periods;
+  assign DONE = launch == arrival;
+  always @(posedge CCLK) begin
+    periods = cclk_every != 0 ? cclk_every : 4 + ({$random(seed)} % 12);
+    launch <= ~launch;
+    arrival <= #((periods - 1.5) * 100.0) ~launch;
+  end
+
+  // switch array, 1 nF and load
+  real    on_wq, off_wq, current;
+  realtime ramp_start = 0.0, ramp_length = 0.0;
+
+  function real per_wq;
+    input integer which;
+    input on;
+    input real v;
+    integer i, base;
+    real x;
+    begin
+      x = v / UNIT_STEP_V;
+      if (x < 0.0)
+        x = 0.0;
+      i = $rtoi(x);
+      if (i > UNIT_POINTS - 2)
+        i = UNIT_POINTS - 2;
+      x = x - i;
+      base = which * UNIT_POINTS + i;
+      if (on)
+        per_wq = unit_on[base] * (1.0 - x) + unit_on[base + 1] * x;
+      else
+        per_wq = unit_off[base] * (1.0 - x) + unit_off[base + 1] * x;
+    end
+  endfunction
+
+  function real segments_on;
+    input [3:0] c, m, f;
+    input [4:0] q;
+    integer k;
+    begin
+      segments_on = 0.0;
+      for (k = 0; k < 4; k = k + 1)
+        segments_on = segments_on + 64.0 * c[k] + 16.0 * m[k] + 4.0 * f[k];
+      for (k = 0; k < 5; k = k + 1)
+        segments_on = segments_on + 0.25 * (1 << k) * q[k];
+    end
+  endfunction
+
+  function real array_current;
+    input real v;
+    begin
+      on_wq = force_on ? ARRAY_WQ : segments_on(SEG_C, SEG_M, SEG_F, SEG_Q);
+      off_wq = ARRAY_WQ - on_wq;
+      array_current = on_wq * per_wq(corner, 1'b1, v) + off_wq * per_wq(corner, 1'b0, v);
+    end
+  endfunction
+
+  always #(STEP_NS) begin
+    if (ramp_length > 0.0)
+      load_ua = $realtime >= ramp_start + ramp_length ? ramp_to
+              : ramp_from + (ramp_to - ramp_from) * ($realtime - ramp_start) / ramp_length;
+    current = array_current(vout);
+    vout = vout + (current - load_ua) * 1e-6 * STEP_NS / C_OUT_NF;
+    // an ideal load would pull VOUT below ground with every switch off
+    if (vout < 0.0)
+      vout = 0.0;
+    if (vout < vmin)
+      vmin = vout;
+    if (vout > vmax)
+      vmax = vout;
+  end
+
+  // events
+  integer next_event;
+  real    unit_load;
+  initial begin
+    wait (ready);
+    unit_load = per_wq(corner, 1'b1, VREF);
+    for (next_event = 0; next_event < event_count; next_event = next_event + 1) begin
+      if (event_time[next_event] > $time)
+        #(event_time[next_event] - $time);
+      value = event_value[next_event];
+      case (event_kind[next_event])
+        KIND_RESET_B: RESET_B <= #25 value != 0.0;
+        KIND_EN: EN <= #25 value != 0.0;
+        KIND_FORCE_ON: force_on <= #25 value != 0.0;
+        KIND_LOAD_UA, KIND_LOAD_WQ: begin
+          ramp_length = 0.0;
+          load_ua = event_kind[next_event] == KIND_LOAD_WQ ? value * unit_load : value;
+        end
+        default: begin
+          ramp_from = load_ua;
+          ramp_to = event_kind[next_event] == KIND_RAMP_WQ ? value * unit_load : value;
+          ramp_start = $realtime;
+          ramp_length = event_duration[next_event];
+          if (ramp_length == 0.0)
+            load_ua = ramp_to;
+        end
+      endcase
+    end
+  end
+
+  // Ownership. While the engine owns the gate register it changes only as the
+  // engine asks, and while the controller owns it only to the controller's code
+  // on a CCLK edge.
+  reg [11:0] expected_code;
+  reg        engine_owned;
+  always @(posedge CLK) begin
+    engine_owned = !dut.gates.OWNER;
+    if (engine_owned)
+      expected_code = dut.engine.LOAD ? dut.engine.LOAD_CODE
+                    : dut.engine.MOVE_UP && dut.gates.CAN_UP ? dut.gates.up_code
+                    : dut.engine.MOVE_DOWN && dut.gates.CAN_DOWN ? dut.gates.down_code : CODE;
+    else
+      expected_code = dut.pass ? ctrl_code : CODE;
+    #0.05;
+    if (RESET_B && CODE !== expected_code)
+      $display("ERROR at %0d ns the gate register took %03h where the %0s asked for %03h", $rtoi($realtime),
+               CODE, engine_owned ? "engine" : "controller", expected_code);
+  end
+
+  // reset clears every register
+  always @(posedge CLK)
+    if (!RESET_B && {dut.en_q, dut.pacer.done_q, dut.pacer.since, dut.count, CODE, dut.gates.OWNER,
+                     dut.capture.carry_held, dut.capture.borrow_held, UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q,
+                     RUN_Q, dut.engine.state, dut.engine.timer, dut.engine.bank, dut.engine.level,
+                     dut.engine.run_up, dut.engine.moved, dut.engine.run_length, dut.engine.retained,
+                     dut.engine.saturated, dut.engine.up_last, ctrl_code, RUN
+`ifndef MAPPED_CONTROLLER
+                     , ctrl.skip
+`endif
+                     } !== 0)
+      $display("ERROR at %0d ns a register is not clear with RESET_B low", $rtoi($realtime));
+
+  // trace, one line per rising CLK edge
+  reg [8*6:1] state_name;
+  real        period_load;
+  initial begin
+    wait (ready);
+    tf = $fopen(trace_file, "w");
+    if (tf == 0) begin
+      $display("ERROR cannot write the trace %0s", trace_file);
+      $finish;
+    end
+    $fdisplay(tf, "P corner %0s", corner_name);
+    $fdisplay(tf, "P wq_um %.3f", UNIT_WQ_UM);
+    $fdisplay(tf, "P l_um %.3f", UNIT_L_UM);
+    $fdisplay(tf, "P cclk_every %0d", cclk_every);
+    $fdisplay(tf, "P seed %0d", seed);
+    $fdisplay(tf, "P offset_mv %.3f", offset_mv);
+    $fdisplay(tf, "P trial %0d", TRIAL);
+    $fdisplay(tf, "P fine_period %0d", FINE_PERIOD);
+    $fdisplay(tf, "P step_back %0d", STEP_BACK);
+    $fdisplay(tf, "P unit_ua %.4f", per_wq(corner, 1'b1, VREF));
+  end
+
+  always @(posedge CLK) begin
+    period_load = load_ua;
+    #0.1;
+    case (dut.engine.state)
+      3'd0: state_name = "idle";
+      3'd1: state_name = "charge";
+      3'd2: state_name = "search";
+      3'd3: state_name = "fine";
+      3'd4: state_name = "back";
+      3'd5: state_name = "track";
+      3'd6: state_name = "lock";
+      default: state_name = "x";
+    endcase
+    $fdisplay(tf, "E %0d %.3f %.3f %.3f %.2f %.2f %0d %0d %0d %0d %03h %03h %0d %0d %0d %0d %0s",
+              $rtoi($realtime - 0.1), vout * 1e3, vmin * 1e3, vmax * 1e3, period_load,
+              array_current(VREF), EN, RESET_B, UP, dut.count, CODE, ctrl_code,
+              dut.gates.OWNER, RUN, LOCKED, CCLK, state_name);
+    vmin = vout;
+    vmax = vout;
+    if ($realtime >= stop_ns) begin
+      $fdisplay(tf, "END %0d", stop_ns);
+      $fclose(tf);
+      $finish;
+    end
+  end
+endmodule

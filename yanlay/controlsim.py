@@ -1,0 +1,490 @@
+"""Icarus Verilog runs of the LDO's control RTL in the behavioural regulator testbench, and the figures we
+take from the trace that the testbench writes.
+
+The trace has one E line per rising CLK edge. Its vmin_mv and vmax_mv describe the CLK period that ends at
+that edge, so a period is named by the time of its closing edge throughout.
+"""
+
+import math
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from decimal import Decimal
+from pathlib import Path
+
+TESTBENCH = "regulator_tb"
+CLOCK_PERIOD_NS = 100
+CORNERS = ("tt", "ss", "ff_hot", "sf_cold", "fs_hot")
+
+# trace fields
+FIELDS = ("t_ns", "vout_mv", "vmin_mv", "vmax_mv", "load_ua", "array_ua", "en", "reset_b", "up", "count",
+          "code", "ctrl_code", "owner", "run", "locked", "cclk", "state")
+MEASURED = ("vout_mv", "vmin_mv", "vmax_mv", "load_ua", "array_ua")
+BITS = ("en", "reset_b", "up", "owner", "run", "locked", "cclk")
+STATES = ("idle", "charge", "search", "fine", "back", "track", "lock")
+QUIVER_COUNTS = 32
+# segments that each thermometer nibble turns on
+LEVELS = {"0": 0, "1": 1, "3": 2, "7": 3, "f": 4}
+# Wq of one coarse, medium and fine segment
+SEGMENT_WQ = (64, 16, 4)
+
+# stimulus events
+EVENT_KINDS = ("reset_b", "en", "load_ua", "load_wq", "ramp_ua", "ramp_wq", "force_on")
+SWITCHES = ("reset_b", "en", "force_on")
+RAMPS = ("ramp_ua", "ramp_wq")
+CCLK_EVERY = range(2, 16)
+SEED_LIMIT = 2**31
+
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
+INTEGER = re.compile(r"[+-]?\d+")
+IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
+COMPILE_ERROR = re.compile(r"(^|: )error:", re.IGNORECASE)
+
+
+class TraceError(ValueError):
+    pass
+
+
+class StimulusError(ValueError):
+    pass
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# parsed trace
+@dataclass(frozen=True)
+class Code:
+    """A gate register code as three thermometer nibbles, coarse, medium and fine."""
+    text: str
+
+    @property
+    def levels(self):
+        return tuple(LEVELS[digit] for digit in self.text)
+
+    @property
+    def coarse(self):
+        return self.levels[0]
+
+    @property
+    def medium(self):
+        return self.levels[1]
+
+    @property
+    def fine(self):
+        return self.levels[2]
+
+    @property
+    def wq(self):
+        return sum(level * width for level, width in zip(self.levels, SEGMENT_WQ))
+
+
+@dataclass(frozen=True)
+class Edge:
+    t_ns: int
+    vout_mv: float
+    vmin_mv: float
+    vmax_mv: float
+    load_ua: float
+    array_ua: float
+    en: int
+    reset_b: int
+    up: int
+    count: int
+    code: Code
+    ctrl_code: Code
+    owner: int
+    run: int
+    locked: int
+    cclk: int
+    state: str
+
+    @property
+    def wq(self):
+        return self.code.wq
+
+    @property
+    def ctrl_wq(self):
+        return self.ctrl_code.wq
+
+    @property
+    def quiver_wq(self):
+        return self.count / 4
+
+
+@dataclass(frozen=True)
+class Trace:
+    parameters: dict
+    edges: list
+    end_ns: int
+    source: str = "trace"
+
+    def at(self, t_ns):
+        """The edge at t_ns exactly."""
+        for edge in self.edges:
+            if edge.t_ns == t_ns:
+                return edge
+        raise MeasurementError(f"{self.source} has no edge at {t_ns} ns")
+
+
+# trace parser
+def number(text, name, where):
+    if not NUMBER.fullmatch(text):
+        raise TraceError(f"{where}: {name} {text!r} is not a number")
+    return float(text)
+
+
+def integer(text, name, where):
+    if not INTEGER.fullmatch(text):
+        raise TraceError(f"{where}: {name} {text!r} is not an integer")
+    return int(text)
+
+
+def code(text, name, where):
+    if len(text) != 3 or any(digit not in LEVELS for digit in text):
+        raise TraceError(f"{where}: {name} {text!r} is not three thermometer nibbles, each one of 0 1 3 7 f")
+    return Code(text)
+
+
+def read_edge(values, where):
+    if len(values) != len(FIELDS):
+        raise TraceError(f"{where}: an E line needs {len(FIELDS)} fields after E, and has {len(values)}")
+    given = dict(zip(FIELDS, values))
+    fields = {"t_ns": integer(given["t_ns"], "t_ns", where)}
+    if fields["t_ns"] < 0:
+        raise TraceError(f"{where}: t_ns {fields['t_ns']} is negative")
+    for name in MEASURED:
+        fields[name] = number(given[name], name, where)
+    for name in BITS:
+        if given[name] not in ("0", "1"):
+            raise TraceError(f"{where}: {name} {given[name]!r} is not 0 or 1")
+        fields[name] = int(given[name])
+    fields["count"] = integer(given["count"], "count", where)
+    if not 0 <= fields["count"] < QUIVER_COUNTS:
+        raise TraceError(f"{where}: count {fields['count']} is outside 0 to {QUIVER_COUNTS - 1}")
+    for name in ("code", "ctrl_code"):
+        fields[name] = code(given[name], name, where)
+    if given["state"] not in STATES:
+        raise TraceError(f"{where}: unknown state {given['state']!r}")
+    fields["state"] = given["state"]
+    vout, vmin, vmax = fields["vout_mv"], fields["vmin_mv"], fields["vmax_mv"]
+    if not vmin <= vout <= vmax:
+        raise TraceError(f"{where}: vout_mv {vout} must lie within vmin_mv {vmin} and vmax_mv {vmax}")
+    return Edge(**fields)
+
+
+def parse_trace(text, source="trace"):
+    if not text:
+        raise TraceError(f"{source} is empty")
+    lines = text.split("\n")
+    if lines[-1] == "":
+        lines.pop()
+    parameters, edges, end_ns = {}, [], None
+    for line_number, line in enumerate(lines, 1):
+        where = f"{source}:{line_number}"
+        if end_ns is not None:
+            raise TraceError(f"{where}: a line after END")
+        fields = line.split()
+        if not fields:
+            raise TraceError(f"{where}: a blank line")
+        kind, values = fields[0], fields[1:]
+        if kind == "P":
+            if edges:
+                raise TraceError(f"{where}: a P line after the first E line")
+            if len(values) != 2:
+                raise TraceError(f"{where}: a P line needs a name and one value, and has {len(values)} fields")
+            name, value = values
+            if name in parameters:
+                raise TraceError(f"{where}: parameter {name} is given a second time")
+            parameters[name] = value
+        elif kind == "E":
+            edge = read_edge(values, where)
+            if edges:
+                last = edges[-1].t_ns
+                if edge.t_ns <= last:
+                    raise TraceError(f"{where}: t_ns {edge.t_ns} does not follow {last}")
+                # We refuse a missing edge, since it would shift every count of periods after it.
+                if edge.t_ns != last + CLOCK_PERIOD_NS:
+                    raise TraceError(f"{where}: t_ns {edge.t_ns} is not one CLK period of "
+                                     f"{CLOCK_PERIOD_NS} ns after {last}")
+            edges.append(edge)
+        elif kind == "END":
+            if len(values) != 1:
+                raise TraceError(f"{where}: an END line needs one time, and has {len(values)} fields")
+            if not edges:
+                raise TraceError(f"{where}: END comes before any E line")
+            end_ns = integer(values[0], "END time", where)
+            if end_ns < edges[-1].t_ns:
+                raise TraceError(f"{where}: END {end_ns} comes before the last edge at {edges[-1].t_ns}")
+        else:
+            raise TraceError(f"{where}: unknown line kind {kind!r}")
+    if end_ns is None:
+        raise TraceError(f"{source} has no END line, so the run did not finish")
+    return Trace(parameters, edges, end_ns, source)
+
+
+def read_trace(path):
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise TraceError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise TraceError(f"{path} cannot be read: {error}") from None
+    return parse_trace(text, str(path))
+
+
+# stimulus
+def whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def number_text(value, what):
+    """A number as the testbench's $fscanf reads it, without an exponent."""
+    if whole(value):
+        return str(value)
+    if isinstance(value, float) and math.isfinite(value):
+        return format(Decimal(repr(value)), "f")
+    raise StimulusError(f"{what} {value!r} is not a finite number")
+
+
+def stimulus(corner, cclk_every, seed, offset_mv, stop_ns, events):
+    if corner not in CORNERS:
+        raise StimulusError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    if not whole(cclk_every) or not (cclk_every == 0 or cclk_every in CCLK_EVERY):
+        raise StimulusError(f"cclk_every {cclk_every!r} is neither 0 nor a whole {CCLK_EVERY.start} to "
+                            f"{CCLK_EVERY.stop - 1} CLK periods")
+    if not whole(seed) or not 0 <= seed < SEED_LIMIT:
+        raise StimulusError(f"seed {seed!r} is not a whole number from 0 to {SEED_LIMIT - 1}")
+    if not whole(stop_ns) or stop_ns <= 0:
+        raise StimulusError(f"stop_ns {stop_ns!r} is not a positive whole number of ns")
+    lines = [f"corner {corner}", f"cclk_every {cclk_every}", f"seed {seed}",
+             f"offset_mv {number_text(offset_mv, 'offset_mv')}", f"stop_ns {stop_ns}"]
+    last = 0
+    for event in events:
+        if not isinstance(event, (tuple, list)) or len(event) not in (3, 4):
+            raise StimulusError(f"event {event!r} is not (t_ns, kind, value) or (t_ns, kind, value, duration_ns)")
+        t_ns, kind, value, *duration = event
+        if kind not in EVENT_KINDS:
+            raise StimulusError(f"unknown event kind {kind!r}; the kinds are {', '.join(EVENT_KINDS)}")
+        if not whole(t_ns) or t_ns < 0 or t_ns % CLOCK_PERIOD_NS:
+            raise StimulusError(f"{kind} at {t_ns!r}: event times are whole multiples of {CLOCK_PERIOD_NS} ns")
+        if t_ns < last:
+            raise StimulusError(f"{kind} at {t_ns} ns goes back from the event at {last} ns")
+        last = t_ns
+        if kind in SWITCHES:
+            if not whole(value) or value not in (0, 1):
+                raise StimulusError(f"{kind} at {t_ns} ns takes 0 or 1, not {value!r}")
+            text = f"at {t_ns} {kind} {value}"
+        else:
+            text = f"at {t_ns} {kind} {number_text(value, f'{kind} at {t_ns} ns')}"
+        if kind in RAMPS:
+            if not duration:
+                raise StimulusError(f"{kind} at {t_ns} ns needs a duration")
+            if not whole(duration[0]) or duration[0] <= 0 or duration[0] % CLOCK_PERIOD_NS:
+                raise StimulusError(f"{kind} at {t_ns} ns: the duration {duration[0]!r} is not a positive "
+                                    f"multiple of {CLOCK_PERIOD_NS} ns")
+            text += f" {duration[0]}"
+        elif duration:
+            raise StimulusError(f"{kind} at {t_ns} ns takes no duration")
+        lines.append(text)
+    if stop_ns <= last:
+        raise StimulusError(f"stop_ns {stop_ns} is not after the last event at {last} ns")
+    return "\n".join(lines + ["end"]) + "\n"
+
+
+# runner
+def parameter_text(name, value):
+    if not isinstance(name, str) or not IDENTIFIER.fullmatch(name):
+        raise SimulationError(f"{name!r} is not a Verilog parameter name")
+    if isinstance(value, str):
+        return value
+    try:
+        return number_text(value, f"parameter {name}")
+    except StimulusError as error:
+        raise SimulationError(str(error)) from None
+
+
+def step(command, folder, log_name):
+    log = folder / log_name
+    with log.open("w") as output:
+        result = subprocess.run(command, cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        tail = "\n".join(text.splitlines()[-10:])
+        raise SimulationError(f"{Path(command[0]).name} exited with {result.returncode}, see {log}:\n{tail}")
+    return text
+
+
+def run(folder, sources, stimulus_text, parameters=None, include_dirs=(), defines=()):
+    folder = Path(folder)
+    if (folder / "trace.txt").exists():
+        raise SimulationError(f"{folder} already holds a trace.txt; every run needs a fresh folder")
+    tools = {}
+    for tool in ("iverilog", "vvp"):
+        tools[tool] = shutil.which(tool)
+        if tools[tool] is None:
+            raise SimulationError(f"{tool} is not on PATH")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "stimulus.txt").write_text(stimulus_text)
+
+    # Icarus runs in the run folder, so every path it gets is absolute.
+    command = [tools["iverilog"], "-g2005", "-o", "sim.vvp", "-s", TESTBENCH]
+    for directory in include_dirs:
+        command += ["-I", str(Path(directory).resolve())]
+    for name, value in (parameters or {}).items():
+        command.append(f"-P{TESTBENCH}.{name}={parameter_text(name, value)}")
+    command += [f"-D{define}" for define in defines]
+    command += [str(Path(source).resolve()) for source in sources]
+    # Icarus takes a -P value that it cannot read with an error line and still exits 0, leaving the
+    # parameter at its default, so we fail on error lines as well as on the exit status.
+    output = step(command, folder, "compile.log")
+    errors = [line for line in output.splitlines() if COMPILE_ERROR.search(line)]
+    if errors:
+        raise SimulationError(f"{folder / 'compile.log'} reports {len(errors)} error lines, the first: {errors[0]}")
+
+    output = step([tools["vvp"], "-n", "sim.vvp", "+stimulus=stimulus.txt", "+trace=trace.txt"], folder, "run.log")
+    errors = [line for line in output.splitlines() if line.startswith("ERROR")]
+    if errors:
+        raise SimulationError(f"{folder / 'run.log'} reports {len(errors)} ERROR lines, the first: {errors[0]}")
+    return read_trace(folder / "trace.txt")
+
+
+# measurements
+def rises(trace, field, after=0):
+    """Times after `after` where a 0/1 field goes from 0 to 1. The first edge has no earlier one to rise from."""
+    if field not in BITS:
+        raise MeasurementError(f"{field!r} is not a 0/1 field; those are {', '.join(BITS)}")
+    return [edge.t_ns for previous, edge in zip(trace.edges, trace.edges[1:])
+            if edge.t_ns > after and getattr(previous, field) == 0 and getattr(edge, field) == 1]
+
+
+def nth_cclk_after(trace, t_ns, n):
+    if not whole(n) or n < 1:
+        raise MeasurementError(f"n {n!r} is not a whole number from 1 up")
+    times = [edge.t_ns for edge in trace.edges if edge.t_ns > t_ns and edge.cclk]
+    if len(times) < n:
+        raise MeasurementError(f"{trace.source} has {len(times)} CCLK edges after {t_ns} ns, and {n} are asked for")
+    return times[n - 1]
+
+
+def periods_after(trace, start, periods):
+    if not whole(periods) or periods < 1:
+        raise MeasurementError(f"periods {periods!r} is not a whole number from 1 up")
+    edges = [edge for edge in trace.edges if edge.t_ns > start][:periods]
+    if len(edges) < periods:
+        raise MeasurementError(f"{trace.source} ends {len(edges)} periods after {start} ns, and {periods} are "
+                               "asked for")
+    return edges
+
+
+def ripple(trace, start, periods):
+    """Greatest vmax_mv less least vmin_mv over the first `periods` periods that end after start."""
+    edges = periods_after(trace, start, periods)
+    return max(edge.vmax_mv for edge in edges) - min(edge.vmin_mv for edge in edges)
+
+
+def mean_vout(trace, start, periods):
+    """Mean of vout_mv at the closing edges of the first `periods` periods that end after start."""
+    edges = periods_after(trace, start, periods)
+    return sum(edge.vout_mv for edge in edges) / periods
+
+
+def settle_time(trace, low_mv, high_mv, start, judge_end):
+    """Time after which VOUT stays within low_mv to high_mv, limits included, up to judge_end, or None.
+
+    The answer is None when the last period judged is outside. When the last period outside closes inside
+    and opened outside, the crossing is interpolated between its two edge samples.
+    """
+    if not low_mv <= high_mv:
+        raise MeasurementError(f"the window {low_mv} to {high_mv} mV is empty")
+    if judge_end < start:
+        raise MeasurementError(f"judge_end {judge_end} ns is before start {start} ns")
+    if judge_end > trace.edges[-1].t_ns:
+        raise MeasurementError(f"judge_end {judge_end} ns is past the last edge at {trace.edges[-1].t_ns} ns")
+    judged = [index for index, edge in enumerate(trace.edges) if start < edge.t_ns <= judge_end]
+    if not judged:
+        raise MeasurementError(f"no period of {trace.source} ends after {start} ns and by {judge_end} ns")
+
+    def within(value):
+        return low_mv <= value <= high_mv
+
+    outside = [index for index in judged
+               if not (trace.edges[index].vmin_mv >= low_mv and trace.edges[index].vmax_mv <= high_mv)]
+    if not outside:
+        return float(start)
+    if outside[-1] == judged[-1]:
+        return None
+    index = outside[-1]
+    closing = trace.edges[index]
+    if index > 0 and within(closing.vout_mv) and not within(trace.edges[index - 1].vout_mv):
+        opening = trace.edges[index - 1]
+        limit = low_mv if opening.vout_mv < low_mv else high_mv
+        share = (limit - opening.vout_mv) / (closing.vout_mv - opening.vout_mv)
+        return max(float(start), opening.t_ns + share * (closing.t_ns - opening.t_ns))
+    return float(closing.t_ns)
+
+
+def code_moves(trace, start, end):
+    """(t_ns, old wq, new wq) at every edge after start and by end where the gate register code changes."""
+    if end < start:
+        raise MeasurementError(f"end {end} ns is before start {start} ns")
+    if end > trace.edges[-1].t_ns:
+        raise MeasurementError(f"end {end} ns is past the last edge at {trace.edges[-1].t_ns} ns")
+    return [(edge.t_ns, previous.wq, edge.wq) for previous, edge in zip(trace.edges, trace.edges[1:])
+            if start < edge.t_ns <= end and edge.code != previous.code]
+
+
+# regulator runs
+# CCLK period of the pacer's replica at each corner, in CLK periods
+CCLK_PERIODS = {"tt": 4, "ss": 15, "ff_hot": 8, "sf_cold": 15, "fs_hot": 8}
+# the testbench applies EN 25 ns after the event's edge
+ENABLE_NS = 300
+ENABLE_DELAY_NS = 25
+START_WINDOW_MV = (588.0, 612.0)
+CCLK_AFTER_RUN = 4
+
+
+def sources(root):
+    root = Path(root)
+    return [root / "tests/rtl/regulator_tb.v", root / "rtl/fast_control.v", root / "rtl/clock_gate.v",
+            root / "rtl/controller.v"]
+
+
+def include_dirs(root):
+    return [Path(root) / "rtl", Path(root) / "tests/cases/control"]
+
+
+def start_events(load_ua):
+    """Reset, then EN at ENABLE_NS with the load already on."""
+    return [(0, "reset_b", 0), (200, "load_ua", load_ua), (200, "reset_b", 1), (ENABLE_NS, "en", 1)]
+
+
+@dataclass(frozen=True)
+class Startup:
+    run_ns: int
+    judge_ns: int
+    settled_ns: float | None
+    enable_ns: int
+
+    @property
+    def startup_us(self):
+        return None if self.settled_ns is None else (self.settled_ns - self.enable_ns) / 1000
+
+
+def startup(trace, enable_ns, window=START_WINDOW_MV):
+    """Start-up after an EN rise at enable_ns: RUN, the judging end four CCLK edges later, and the settling.
+
+    The EN event at enable_ns reaches the block ENABLE_DELAY_NS later, and the time counts from there.
+    """
+    runs = rises(trace, "run", after=enable_ns)
+    if not runs:
+        raise MeasurementError(f"{trace.source} never raises RUN after {enable_ns} ns")
+    judge = nth_cclk_after(trace, runs[0], CCLK_AFTER_RUN)
+    start = enable_ns + ENABLE_DELAY_NS
+    return Startup(runs[0], judge, settle_time(trace, *window, start, judge), start)
