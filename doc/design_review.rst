@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page lists the cases that the reviews of the plan for the near-threshold digital LDO found, what the plan does about each one, and which test or run covers it. Only the comparator is built so far, so most covering tests belong to parts that are still to come.
+This page lists the cases that the reviews of the plan for the near-threshold digital LDO found, what the plan does about each one, and which test or run covers it. The comparator is built, and the control RTL runs in Icarus Verilog against a behavioural regulator (tests/test_control.py, described in the control logic datasheet). The other parts are still to come, so some covering runs belong to them.
 
 First review
 ------------
@@ -21,27 +21,27 @@ The sections named in the table are sections of the plan.
      - At tt and 0.5 mA the coarse register froze above the load during start-up and the finer banks could only add, so VOUT locked near 0.649 V.
      - high
      - Each register shifts one segment off before it freezes, so every frozen code is a floor below the load, and an empty register borrows from the next coarser one (section Controller, rules 2 and 3).
-     - Not built yet. The Icarus test against a behavioural array belongs to the controller, and the startup and regulation decks at tt and ff_hot belong to the regulator top.
+     - ``test_startup_settles_within_five_microseconds`` at tt and ff_hot, 0.5 and 1 mA, in tests/test_control.py. Plan version 3 replaced the frozen floors by the acquisition engine's search and fine loop, and VOUT settles in 588 to 612 mV at every corner. The startup and regulation decks belong to the regulator top, which is not built yet.
    * - 2
      - In dropout at sf_cold and 1 mA the coarse register filled and the FSM never handed over, so a quarter of the array stayed off and VOUT sat near 0.554 V.
      - high
      - A full register with decisions still low carries or hands over, so every segment is on in dropout (section Controller, rule 3).
-     - Not built yet. The Icarus dropout test belongs to the controller, and the regulated 1 mA run at sf_cold belongs to the regulator top.
+     - ``test_dropout_turns_every_segment_on`` in tests/test_control.py: at sf_cold with 1.1 mA the code ends full with the quiver count at 31 and VOUT equals its value with every segment forced on. The regulated 1 mA run at sf_cold belongs to the regulator top.
    * - 3
      - At ff_hot in steady state, one CCLK of decision latency gave runs of equal decisions long enough to fire the four-cycle rule, which cleared the finer banks and collapsed VOUT.
      - high
      - Quivering ends only on CARRY or BORROW of a saturated quiver register, finer registers clear only when coarse moves, and the comparator fires on the falling CLK edge (sections Controller, Quiver register and Comparator).
-     - Not built yet. The behavioural loop test belongs to the controller and the ripple row at ff_hot to the regulator top.
+     - ``test_steady_ripple_at_half_a_milliamp`` and ``test_search_bias_at_ss_locks_once`` in tests/test_control.py: no re-acquisition over 40 us at ss and 10.3 mV of ripple at ff_hot. The ripple row at ff_hot belongs to the regulator top.
    * - 4
      - Start-up at tt took about 20 CCLK cycles of 300 to 400 ns, which is 6 to 8 us, and ss took about 30 us.
      - high
      - Start-up is budgeted at about 12 CCLK cycles. ss is an expected miss, with a binary code search and then an lvt acquisition path as the attempts (section Controller).
-     - Not built yet. The startup deck at tt, ss and ff_hot belongs to the regulator top.
+     - ``test_startup_settles_within_five_microseconds`` in tests/test_control.py gives 1.50, 3.36 and 3.18 us at tt, ss and ff_hot with 0.5 mA, with the acquisition engine of plan version 3 in place of a search at CCLK. The startup deck at these corners belongs to the regulator top, which is not built yet.
    * - 5
      - At ss one quivering step held for a 1.5 us CCLK period moved VOUT by 13.8 mV, so the limit cycle broke the 20 mV ripple row.
      - high
      - The quivering bank moves every CLK period from an lvt quiver register, about 0.9 mV a step at ss (section Quiver register).
-     - Not built yet. The quiver bench belongs to the quiver register and the ripple row at ss to the regulator top.
+     - ``test_steady_ripple_at_half_a_milliamp`` in tests/test_control.py gives 2.36 mV at ss with quarter-Wq steps on CLK. The quiver register's transistor-level bench and the ripple row at ss belong to parts that are not built yet.
    * - 6
      - At fs_hot and 0.1 mA the array leaked 105 to 113 uA at L = 0.35 um, more than the load, so VOUT floated above the window.
      - medium
@@ -76,12 +76,12 @@ A second reading of the plan raised six more cases. None of the parts involved i
      - The hd controller samples the decision, CARRY and BORROW, which can change 50 ns before a CCLK edge. At ss its input paths are slower than that, so bits of one register can act on different decisions and the quiver register can recentre while fine stays put.
      - Yes. The plan's timing table gives 200 ns for mux2_1 into dfxtp_1 against 170 ns for a bare dfxtp_1 chain at tt, so one mux is about 30 ns. Scaled by the fivefold step to ss it is about 150 ns, three times the window. The replica covers only register-to-register paths.
      - Capture the decision, CARRY and BORROW in lvt flip-flops on the CLK edge at which the replica reports done and hold them until the CCLK edge that uses them. The replica also covers the path from these flip-flops into the controller, and the quiver register recentres from the same captured CARRY or BORROW.
-     - Not built yet (controller, pacer and quiver register).
+     - rtl/fast_control.v captures UP, CARRY, BORROW, LOCKED and RUN in lvt flip-flops on CCLK, holds each CARRY and BORROW raised on CLK until the next CCLK edge, and recentres the quiver register on the fine move that the gate register takes. ``test_one_quiver_saturation_gives_one_fine_move`` at tt and ss and ``test_startup_with_a_drawn_cclk_period`` in tests/test_control.py. The replica, which must cover the path from these flip-flops, is not built yet.
    * - 2
      - At a coarse boundary a small load drop sends a borrow through empty fine and medium banks into coarse. Rule 3 refills the finer banks but rule 4 clears them because coarse moved, so nearly all the current goes at once.
      - Yes. At ss a 580 uA load held by one coarse segment (576 uA) and one quivering segment falls to 560 uA. After the borrow at most 36 uA is left, so VOUT falls at (560 − 36) uA / 1 nF = 0.52 V/us for the 1.5 us to the next CCLK edge. Our DC runs put the ss coarse segment nearer 900 uA, which moves the boundary but not the outcome.
      - A carry or borrow leaves 64·coarse + 16·medium + 4·fine + quivering unchanged on the edge that serves it, so the finer banks empty on a carry and refill on a borrow. Coarse tuning, with its clearing, starts again only after a second coarse move in the same direction.
-     - Not built yet (controller).
+     - ``test_carries_never_lower_the_current`` in tests/test_control.py ramps the load through a fine-to-medium and a medium-to-coarse carry at every corner, and each keeps the total but for the quiver count's own step. The controller never restarts a search, as plan version 3 has it.
    * - 3
      - With L = 0.5 um in the coarse and medium banks and 0.35 um in fine and quivering, four fine segments no longer match one medium segment, so a carry from a full fine bank into medium lowers the current.
      - Yes. With Wq = 11 um, four fine segments carry 161 to 173 uA at sf_cold and one medium segment 45 to 53 uA, a drop of 116 to 120 uA. At ff_hot the drop is 640 to 700 uA. The current ratio between the two lengths is 3.3 to 3.6 at sf_cold and 1.7 at ff_hot, so no width trim holds 64:16:4:1 at every corner.
@@ -91,17 +91,51 @@ A second reading of the plan raised six more cases. None of the parts involved i
      - None of the planned start-up remedies reaches 5 us at ss, because only three CCLK edges fit and the lvt acquisition stops at a code that the charging of 1 nF sets, not the load.
      - Yes. A binary search needs three steps for each five-level bank, six for coarse and medium. A behavioural run of the acquisition at ss from 0 V with 0.5 mA reaches its first high decision at 350 ns with all four coarse segments on, and one segment off leaves 1.73 mA against 0.5 mA.
      - Start up with an lvt search of all three controller banks at the CLK rate, driven through lvt gate drivers, that steps both ways and hands over to the hd controller only once VOUT holds inside the window.
-     - Not built yet (controller and switch array).
+     - The acquisition engine of rtl/fast_control.v. ``test_startup_settles_within_five_microseconds`` in tests/test_control.py gives 3.36 us at ss with 0.5 mA and 2.01 us with 1 mA.
    * - 5
      - The startup deck stops at 6 us, too soon to show that VOUT stays in the window at ss, where a later CCLK edge can still move it out.
      - Yes. The plan budgets 12 CCLK periods, 18 us at ss, so the deck ends before tuning does. At tt it leaves only about three to six CCLK periods after the 4 to 5 us budget.
      - Run the startup bench until the controller reports that tuning has ended plus at least four CCLK periods, fail when tuning has not ended, and judge the 588 to 612 mV window to the last time point.
-     - Not built yet (regulator top).
+     - ``test_startup_settles_within_five_microseconds`` in tests/test_control.py judges the window until four CCLK edges after RUN and fails when RUN does not come. The startup deck of the regulator top is not built yet.
    * - 6
      - Taking IOUT as the bench load's current lets charge from the 1 nF capacitor hide quiescent current in IIN minus IOUT.
      - Yes. If VOUT ends 10 mV lower after a 3 us window, the capacitor supplies 10 pC, which is 3.3 uA against the 10 uA row. A full 20 mV ripple swing would hide 6.7 uA.
      - Measure IOUT with a zero-volt source between the block's VOUT pin and the bench node that carries the 1 nF and the load, so the capacitor's charge cancels from IIN minus IOUT.
      - Not built yet (regulator top).
+
+Review of plan version 3
+------------------------
+
+One reviewer worked through the limits, errors and mode changes of plan version 3, and the plan was changed for each of the five findings. The tests named below are in tests/test_control.py and run the control RTL against the behavioural regulator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - 1
+     - At ss and 0.5 mA each search trial started where the last one left VOUT, so the search kept a code far off the load, the quiver register saturated and the saturation timer re-acquired the same code every 5 us.
+     - The engine runs its own fine loop after the search, steps back half a run on the reversal, and raises LOCKED only after the count has stayed between 6 and 25 for 16 periods.
+     - ``test_search_bias_at_ss_locks_once``: LOCKED rises once over 40 us. ``test_startup_settles_within_five_microseconds``: 3.36 us at ss with 0.5 mA and 2.01 us with 1 mA. The engine study puts ss at 5.68 us without the step back.
+   * - 2
+     - At sf_cold from 0.75 to 1 mA the charge step never ended, and in dropout the timer returned the block to the same charge step.
+     - The charge ends on the first high decision or after 16 periods, and a full code with the count at 31 never re-acquires.
+     - ``test_dropout_turns_every_segment_on`` at sf_cold with 1.1 mA: every segment on, one lock, and VOUT equal to its value with the array forced on.
+   * - 3
+     - At ss a 0.1 mA load step fired the 16-period timer before the first fine move could reach the gates, and the controller's loads of the old code landed inside the engine's trials.
+     - The timer runs on CLK, counts four CCLK periods with no move pending, and re-acquires from the present code. An owner flip-flop gives the gate register to one side at a time.
+     - ``test_load_step_returns_to_the_window`` at ss and ff_hot, with the testbench failing any run in which the gate register takes a code that its owner did not ask for. At ss the engine re-acquires after both steps and VOUT is back in the 3 % window after 8.02 and 11.27 us. At ff_hot the step back to 0.1 mA does not return for good, because of the quiver register's limit cycle at that load, and that case is a listed miss.
+   * - 4
+     - At tt the 1 mA deck started from the 0.5 mA code and VOUT stayed 60 mV low for the first 5 us.
+     - Every steady-state deck starts from a state settled at its own load and checks that the quiver count starts between 6 and 25.
+     - ``test_startup_settles_within_five_microseconds`` checks that the state a deck would start from, the code and quiver count at the judging edge of each start-up, has the count between 6 and 25 at every corner and load except the dropout at sf_cold and 1 mA. The decks themselves belong to the regulator top, which is not built yet.
+   * - 5
+     - At ff_hot and 0.1 mA the code was empty, underflow carried register by register to 3.8 mA, and in dropout overflow dropped the array from 344 to 88 Wq.
+     - The 12-bit code saturates at empty and at full with no move and no move by 16, and the move by 16 follows the code that the gate register takes.
+     - ``test_empty_code_makes_no_move_past_empty`` at ff_hot and fs_hot with 0.1 mA: the code stays empty, the count never jumps, and VOUT averages 600.8 and 601.5 mV. ``test_dropout_turns_every_segment_on`` for the full code.
 
 Switch currents used in the checks
 ----------------------------------

@@ -1,10 +1,10 @@
 # yanlay
 
-yanlay is a Python library that draws SKY130 layout primitives as Magic Tcl and renders their netlists and testbenches from Jinja2 SPICE templates. Every generator returns the layout and the schematic from one set of parameters, so the two views cannot drift apart. The first release proves the library on a near-threshold digital LDO (0.7 V in, 0.6 V out, 10 MHz clock). This landing carries the regulator's comparator.
+yanlay is a Python library that draws SKY130 layout primitives as Magic Tcl and renders their netlists and testbenches from Jinja2 SPICE templates. Every generator returns the layout and the schematic from one set of parameters, so the two views cannot drift apart. The first release proves the library on a near-threshold digital LDO (0.7 V in, 0.6 V out, 10 MHz clock). The tree carries the regulator's comparator and the RTL of its control logic.
 
 ## Set-up on a fresh machine
 
-The machine needs the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, Python 3.11 or later, and the sign-off command `signoff`. The project does not write its own checks of DRC, LVS, extraction or the specification. `signoff` makes them, and only a last line of `SIGNOFF PASS` from `signoff run signoff/ldo.toml` means signed off.
+The machine needs the sky130A kit under `$PDK_ROOT`, Magic, Netgen, KLayout, ngspice, Icarus Verilog, Yosys, Python 3.11 or later, and the sign-off command `signoff`. The project does not write its own checks of DRC, LVS, extraction or the specification. `signoff` makes them, and only a last line of `SIGNOFF PASS` from `signoff run signoff/ldo.toml` means signed off.
 
 ```
 make signoff     # build every layout, schematic and deck from source, then signoff run signoff/ldo.toml
@@ -19,12 +19,13 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 | Path | What it holds |
 |---|---|
-| yanlay/ | the library: tech, magic, mos, diffpair, guardring, assembly, netlist and decks, with ringcheck, the guard-ring check, and netcaps, the net capacitance report |
+| yanlay/ | the library: tech, magic, mos, diffpair, guardring, assembly, netlist and decks, with ringcheck, the guard-ring check, netcaps, the net capacitance report, controlsim, the Icarus runs of the control RTL, and synthesis, its Yosys runs |
 | yanlay/cells/ | cells built from the library, one module a cell |
+| rtl/ | Verilog of the control logic: fast_control (own lvt logic on CLK) and controller (sky130_fd_sc_hd on CCLK) |
 | benches/ | plain ngspice decks that `signoff` runs on the extracted cells |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | checks/ | the rule file of the guard-ring check, with the groups and rings of each cell |
-| tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/ |
+| tests/ | pytest tests, own inputs in tests/cases/, planted faults in tests/faults/, and the behavioural regulator testbench in tests/rtl/ |
 | studies/ | decks and scripts behind figures quoted in doc/ |
 | doc/ | datasheets and the design review table |
 
@@ -33,6 +34,8 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 ## Status
 
 The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows and its delay row on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.1 to 8.1 uA against 2 uA.
+
+The control RTL is not a signed-off cell yet. `make test` runs it in Icarus Verilog against a behavioural model of the switch array and the 1 nF output at all five corners, and synthesizes both modules with Yosys. VOUT starts up within 1.07 to 3.36 us against 5 us and ripples 0.3 to 10.3 mV against 20 mV at 0.5 mA. doc/control.md holds the ports, the state tables and these results, and the cases that miss are listed in signoff/pending.
 
 The figures below come from `signoff run signoff/ldo.toml` in the clean-clone run of .ci/run named in the last row.
 
