@@ -50,7 +50,8 @@ The figures below come from `signoff run signoff/ldo.toml` in the clean-clone ru
 | half_width_input fault | caught by comparator_offset_band (27.3 mV) |
 | comparator guard rings, `make check-rings` | pass, pair, core_n and logic_n in ptap rings on VSS, core_p and logic_p in ntap rings on VIN |
 | missing_guard_ring fault | caught by `make check-rings`, which prints `comparator pair: FAIL no ptap ring around the 10 devices` |
-| .ci/run wall time, clean clone of cc4eefd on this machine's 8 cores | 376 s in all, 267 s of it in `make signoff` |
+| pytest in the same run | 359 passed, and the 7 listed misses as strict xfails |
+| .ci/run wall time, clean clone of f11a59f on this machine's 8 cores | 560 s in all, 348 s of it in `make signoff` |
 
 ## Packages
 
