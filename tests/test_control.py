@@ -48,8 +48,8 @@ def scenarios():
         found[f"wake_{corner}"] = case(corner, controlsim.start_events(500) + [(EN_OFF_NS, "en", 0),
                                                                                 (EN_ON_NS, "en", 1)], 60000)
         # 66 to 104 Wq passes a medium-to-coarse carry at 80 Wq and a fine-to-medium carry at 96 Wq
-        found[f"carry_{corner}"] = case(corner, [(0, "reset_b", 0), (200, "load_wq", 66), (200, "reset_b", 1),
-                                                 (300, "en", 1), (RAMP_NS, "ramp_wq", 104, RAMP_LENGTH_NS)],
+        found[f"carry_{corner}"] = case(corner, controlsim.start_events(66, "load_wq")
+                                        + [(RAMP_NS, "ramp_wq", 104, RAMP_LENGTH_NS)],
                                         RAMP_NS + RAMP_LENGTH_NS + 10000)
     found["dropout"] = case("sf_cold", controlsim.start_events(1100), 30000)
     found["dropout_forced"] = case("sf_cold", [(0, "reset_b", 0), (200, "load_ua", 1100), (200, "reset_b", 1),
@@ -62,8 +62,8 @@ def scenarios():
         found[f"empty_{corner}"] = case(corner, controlsim.start_events(100), 40000)
     for corner, load in MOVE_LOADS_WQ.items():
         # one fine segment more load than the start-up settled on
-        found[f"one_move_{corner}"] = case(corner, [(0, "reset_b", 0), (200, "load_wq", load), (200, "reset_b", 1),
-                                                    (300, "en", 1), (MOVE_NS, "load_wq", load + 4)], 50000)
+        found[f"one_move_{corner}"] = case(corner, controlsim.start_events(load, "load_wq")
+                                           + [(MOVE_NS, "load_wq", load + 4)], 50000)
     found["reset"] = case("tt", controlsim.start_events(500) + [(1200, "reset_b", 0), (1500, "reset_b", 1)], 20000)
     for offset in (10, -10):
         found[f"offset_{offset:+d}"] = case("tt", controlsim.start_events(500), 20000, offset_mv=offset)
@@ -264,7 +264,7 @@ def test_reset_in_the_search_clears_every_register(traces):
 @pytest.mark.parametrize("offset", (10, -10))
 def test_offset_moves_the_output_by_the_offset(traces, offset):
     trace = traces[f"offset_{offset:+d}"]
-    figure = controlsim.startup(trace, controlsim.ENABLE_NS, (588.0, 612.0))
+    figure = controlsim.startup(trace, controlsim.ENABLE_NS)
     edges = controlsim.periods_after(trace, figure.judge_ns, RIPPLE_PERIODS)
     low, high = min(e.vmin_mv for e in edges), max(e.vmax_mv for e in edges)
     mean = controlsim.mean_vout(trace, figure.judge_ns, RIPPLE_PERIODS)

@@ -460,9 +460,9 @@ def include_dirs(root):
     return [Path(root) / "rtl", Path(root) / "tests/cases/control"]
 
 
-def start_events(load_ua):
-    """Reset, then EN at ENABLE_NS with the load already on."""
-    return [(0, "reset_b", 0), (200, "load_ua", load_ua), (200, "reset_b", 1), (ENABLE_NS, "en", 1)]
+def start_events(load, kind="load_ua"):
+    """Reset, then EN at ENABLE_NS with the load already on, in uA or, with kind load_wq, in Wq."""
+    return [(0, "reset_b", 0), (200, kind, load), (200, "reset_b", 1), (ENABLE_NS, "en", 1)]
 
 
 @dataclass(frozen=True)
