@@ -2,7 +2,7 @@ PYTHON ?= python3
 # the ring check needs the klayout module, which the project's own environment lacks
 RING_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export RING_PYTHON
-CELLS := comparator
+CELLS := comparator switch_array
 
 .PHONY: all build signoff test check-rings clean $(CELLS)
 

@@ -431,12 +431,19 @@ def test_unreadable_rule_file_fails(tmp_path, text, reason):
 
 
 # the built comparator
-def comparator_rules(folder, gds):
+def cell_rules(folder, cell, gds):
+    """The committed rule file cut down to one cell, read from a GDS built elsewhere."""
     text = (ROOT / "checks/rings.toml").read_text()
-    assert 'gds = "build/comparator/comparator.gds"' in text
+    head, *cells = text.split("\n[[cell]]\n")
+    built = f'gds = "build/{cell}/{cell}.gds"'
+    [block] = [one for one in cells if built in one]
     path = folder / "rings.toml"
-    path.write_text(text.replace('gds = "build/comparator/comparator.gds"', f'gds = "{gds}"'))
+    path.write_text(head + "\n[[cell]]\n" + block.replace(built, f'gds = "{gds}"'))
     return path
+
+
+def comparator_rules(folder, gds):
+    return cell_rules(folder, "comparator", gds)
 
 
 GROUPS = ("logic_p", "logic_n", "core_p", "core_n", "pair")
@@ -448,6 +455,15 @@ def test_comparator_rings_pass(tmp_path):
     code, lines = run_check(comparator_rules(tmp_path, tmp_path / "comparator/comparator.gds"))
     assert code == 0, lines
     assert [line.split(":")[0] for line in lines] == [f"comparator {name}" for name in GROUPS]
+
+
+def test_switch_array_ring_passes(tmp_path):
+    made = build.write("switch_array", tmp_path / "switch_array")
+    build.run_magic(made.name, tmp_path / "switch_array")
+    code, lines = run_check(cell_rules(tmp_path, "switch_array", tmp_path / "switch_array/switch_array.gds"))
+    assert code == 0, lines
+    assert len(lines) == 1 and lines[0].startswith("switch_array array: PASS ntap ring on VIN")
+    assert lines[0].endswith(f"around {len(made.devices)} devices")
 
 
 def test_missing_guard_ring_fault_is_caught(tmp_path, patched_copy):

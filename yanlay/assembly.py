@@ -31,13 +31,13 @@ TRACK_SPACING = 0.8
 GROUP_GAP = 1.2
 
 
-def _via1(lay, x, y):
+def via1(lay, x, y):
     lay.paint("m1", Rect(x - VIA_PAD[0], y - VIA_PAD[1], x + VIA_PAD[0], y + VIA_PAD[1]))
     lay.paint("m2", Rect(x - VIA_PAD[1], y - VIA_PAD[0], x + VIA_PAD[1], y + VIA_PAD[0]))
     lay.paint("via1", Rect(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF))
 
 
-def _via2(lay, x, y):
+def via2(lay, x, y):
     lay.paint("m2", Rect(x - VIA2_PAD[0], y - VIA2_PAD[1], x + VIA2_PAD[0], y + VIA2_PAD[1]))
     lay.paint("m3", Rect(x - TRUNK_HALF, y - TRUNK_HALF, x + TRUNK_HALF, y + TRUNK_HALF))
     lay.paint("via2", Rect(x - VIA2_HALF, y - VIA2_HALF, x + VIA2_HALF, y + VIA2_HALF))
@@ -126,9 +126,9 @@ class Group:
             else:
                 lay.paint("m1", Rect(x - 0.115, end - 0.2, x + 0.115, y + VIA_PAD[1]))
             if not (self.below and net == self.ring_net):
-                _via1(lay, x, y)
+                via1(lay, x, y)
         if not self.below:
-            _via1(lay, ring_landing, self.tracks[self.ring_net])
+            via1(lay, ring_landing, self.tracks[self.ring_net])
         for net, x, end in self.rail_pins:
             lay.paint("m1", Rect(x - 0.115, end - 0.2, x + 0.115, inner.y1 + RING_WIDTH / 2))
         for net, xs in spans.items():
@@ -203,8 +203,8 @@ class Cell:
                     if landing != x:
                         self.layout.paint("m2", Rect(min(x, landing) - VIA_PAD[1], y - TRACK_HALF,
                                                      max(x, landing) + VIA_PAD[1], y + TRACK_HALF))
-                    _via1(self.layout, landing, y)
-                _via2(self.layout, x, y)
+                    via1(self.layout, landing, y)
+                via2(self.layout, x, y)
             low, high = min(ys), max(ys)
             if high - low < 0.8:
                 high = low + 0.8
