@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page lists the cases that the reviews of the plan for the near-threshold digital LDO found, what the plan does about each one, and which test or run covers it. The comparator is built, and the control RTL runs in Icarus Verilog against a behavioural regulator (tests/test_control.py, described in the control logic datasheet). The other parts are still to come, so some covering runs belong to them.
+This page lists the cases that the reviews of the plan for the near-threshold digital LDO found, what the plan does about each one, and which test or run covers it. The comparator and the switch array are built, and the control RTL runs in Icarus Verilog against a behavioural regulator (tests/test_control.py, described in the control logic datasheet). The other parts are still to come, so some covering runs belong to them.
 
 First review
 ------------
@@ -46,7 +46,7 @@ The sections named in the table are sections of the plan.
      - At fs_hot and 0.1 mA the array leaked 105 to 113 uA at L = 0.35 um, more than the load, so VOUT floated above the window.
      - medium
      - The array study chooses the length, since 0.5 um raises the on/off ratio from 10.6 to about 18, and the capacity bench reports leakage at every corner (section Switch array).
-     - Not built yet. The capacity bench with its switch_leakage row belongs to the switch array, and the light-load case at fs_hot to the regulator top.
+     - The switch array sizing study, section Length, chose L = 0.6 um, where the on-current at sf_cold over the leakage at fs_hot is 26.5 against 11.9 at 0.35 um. The ``capacity`` bench of the ``switch_array`` cell in ``signoff run signoff/ldo.toml`` prints ileak_ua at every corner on the extracted layout, 42.7 uA at fs_hot against the 100 uA of the switch_leakage row and the study's 70 uA target, with load_current met at 1.127 mA at sf_cold. The light-load case at fs_hot belongs to the regulator top, which is not built yet.
    * - 7
      - With no divider VOUT settles at VREF plus the offset, and a die at the edge of the ±15 mV band sits outside the ±12 mV start-up window.
      - medium
@@ -86,7 +86,7 @@ A second reading of the plan raised six more cases. None of the parts involved i
      - With L = 0.5 um in the coarse and medium banks and 0.35 um in fine and quivering, four fine segments no longer match one medium segment, so a carry from a full fine bank into medium lowers the current.
      - Yes. With Wq = 11 um, four fine segments carry 161 to 173 uA at sf_cold and one medium segment 45 to 53 uA, a drop of 116 to 120 uA. At ff_hot the drop is 640 to 700 uA. The current ratio between the two lengths is 3.3 to 3.6 at sf_cold and 1.7 at ff_hot, so no width trim holds 64:16:4:1 at every corner.
      - Use one channel length in every bank, 0.5 um by the leakage argument of finding 6, and check at every corner that the current never falls across a carry.
-     - Not built yet (switch array).
+     - The switch array has one length, 0.6 um, in every segment. The ``carry`` bench of the ``switch_array`` cell takes one coarse segment over four medium, one medium over four fine, one fine over the quivering code 16 and the proportional segment over the code 4, at VOUT = 0.6 V on the extracted layout. The rows bank_ratio_coarse, bank_ratio_medium, bank_ratio_fine and bank_ratio_proportional hold 0.9 to 1.1 at every corner, and ``signoff run signoff/ldo.toml`` gave 0.99999 to 1.0115, so no carry lowers the current.
    * - 4
      - None of the planned start-up remedies reaches 5 us at ss, because only three CCLK edges fit and the lvt acquisition stops at a code that the charging of 1 nF sets, not the load.
      - Yes. A binary search needs three steps for each five-level bank, six for coarse and medium. A behavioural run of the acquisition at ss from 0 V with 0.5 mA reaches its first high decision at 350 ns with all four coarse segments on, and one segment off leaves 1.73 mA against 0.5 mA.

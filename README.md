@@ -1,6 +1,6 @@
 # yanlay
 
-yanlay is a Python library that draws SKY130 layout primitives as Magic Tcl and renders their netlists and testbenches from Jinja2 SPICE templates. Every generator returns the layout and the schematic from one set of parameters, so the two views cannot drift apart. The first release proves the library on a near-threshold digital LDO (0.7 V in, 0.6 V out, 10 MHz clock). The tree carries the regulator's comparator and the RTL of its control logic.
+yanlay is a Python library that draws SKY130 layout primitives as Magic Tcl and renders their netlists and testbenches from Jinja2 SPICE templates. Every generator returns the layout and the schematic from one set of parameters, so the two views cannot drift apart. The first release proves the library on a near-threshold digital LDO (0.7 V in, 0.6 V out, 10 MHz clock). The tree carries the regulator's comparator, its switch array and the RTL of its control logic.
 
 ## Set-up on a fresh machine
 
@@ -19,7 +19,7 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 | Path | What it holds |
 |---|---|
-| yanlay/ | the library: tech, magic, mos, diffpair, guardring, assembly, netlist and decks, with ringcheck, the guard-ring check, netcaps, the net capacitance report, controlsim, the Icarus runs of the control RTL, and synthesis, its Yosys runs |
+| yanlay/ | the library: tech, magic, mos, diffpair, switcharray, guardring, assembly, netlist and decks, with ringcheck, the guard-ring check, netcaps, the net capacitance report, controlsim, the Icarus runs of the control RTL, and synthesis, its Yosys runs |
 | yanlay/cells/ | cells built from the library, one module a cell |
 | rtl/ | Verilog of the control logic: fast_control (own lvt logic on CLK) and controller (sky130_fd_sc_hd on CCLK) |
 | benches/ | plain ngspice decks that `signoff` runs on the extracted cells |
@@ -33,7 +33,9 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 ## Status
 
-The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows and its delay row on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.1 to 8.1 uA against 2 uA.
+The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows and its delay row on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run.
+
+The switch array is built the same way, at L = 0.6 um in every segment and Wq = 19.6 um. It is extracted with wiring resistance, carries 1.127 mA at sf_cold with VOUT at 0.582 V against the 1 mA row, leaks 42.7 uA at fs_hot, and holds the four bank ratios of its carry bench within 0.99999 to 1.0115. The switch array sizing study holds the choice of length and width, the strap drop and the figures for the gate drivers. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.1 to 8.1 uA against 2 uA.
 
 The control RTL is not a signed-off cell yet. `make test` runs it in Icarus Verilog against a behavioural model of the switch array and the 1 nF output at all five corners, and synthesizes both modules with Yosys. VOUT starts up within 1.07 to 3.36 us against 5 us and ripples 0.3 to 10.3 mV against 20 mV at 0.5 mA. doc/control.md holds the ports, the state tables and these results, and the cases that miss are listed in signoff/pending.
 
@@ -48,7 +50,12 @@ The figures below come from `signoff run signoff/ldo.toml` in the clean-clone ru
 | comparator_delay | 11.16 to 36.05 ns over the five corners, met |
 | comparator_current | 2.09 to 8.06 uA over the five corners, missed and pending |
 | half_width_input fault | caught by comparator_offset_band (27.3 mV) |
-| comparator guard rings, `make check-rings` | pass, pair, core_n and logic_n in ptap rings on VSS, core_p and logic_p in ntap rings on VIN |
+| switch_array drc, lvs, pex | pass, 10,657 um2, extracted with wiring resistance |
+| load_current | 1.127 mA at sf_cold, 6.85 to 30.84 mA at the other corners, met |
+| switch_leakage (stretch) | 42.7 uA at fs_hot, met |
+| bank_ratio_coarse, _medium, _fine, _proportional | 0.99999 to 1.0115 over the five corners, met |
+| coarse_switch_open fault | caught by load_current (0.918 mA at sf_cold) |
+| guard rings, `make check-rings` | pass, the comparator's pair, core_n and logic_n in ptap rings on VSS, its core_p and logic_p in ntap rings on VIN, and the switch array in an ntap ring on VIN |
 | missing_guard_ring fault | caught by `make check-rings`, which prints `comparator pair: FAIL no ptap ring around the 10 devices` |
 | pytest in the same run | 359 passed, and the 7 listed misses as strict xfails |
 | .ci/run wall time, clean clone of f11a59f on this machine's 8 cores | 560 s in all, 348 s of it in `make signoff` |

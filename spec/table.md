@@ -1,8 +1,8 @@
 <!-- copied by make signoff from build/signoff/ldo/spec/table.md, written by signoff run signoff/ldo.toml -->
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| every switch on, VOUT held 3 % low at 0.582 V | at least 1 |  | mA |  |  |  | not measured |
-| every switch off with its gate at VIN, VOUT at 0.6 V; the lightest load that can still be regulated | at most 100 |  | uA |  |  |  | not measured (stretch) |
+| every switch on, VOUT held 3 % low at 0.582 V | at least 1 | 1.1271 | mA | sf_cold | 1.1271 | 30.842 | met |
+| every switch off with its gate at VIN, VOUT at 0.6 V; the lightest load that can still be regulated | at most 100 | 42.661 | uA | fs_hot | 7.4686e-05 | 42.661 | met (stretch) |
 | loop running at 1 mA load, largest distance from 0.6 V in steady state | at most 3 |  | % |  |  |  | not measured |
 | 10 MHz clock, 1 mA load, IIN minus IOUT averaged over whole CCLK periods | at most 10 |  | uA |  |  |  | not measured |
 | 0.5 mA load, peak-to-peak in steady state | at most 20 |  | mV |  |  |  | not measured |
@@ -16,3 +16,7 @@
 | EN low for 10 us and high again with the codes kept, 0.5 mA, to VOUT within 588 to 612 mV | at most 1 |  | us |  |  |  | not measured (stretch) |
 | the regulator's need in the plan, section Comparator, for a decision settled within the 50 ns half period at every corner, before the rising CLK edge at which the quiver register, the engine and the capture flip-flops act on it | at most 40 | 36.053 | ns | sf_cold | 11.156 | 36.053 | met |
 | the plan's 2 uA budget for the comparator's supply current at 10 MHz, sections Comparator and Budgets | at most 2 | 8.064 | uA | fs_hot | 2.0862 | 8.064 | missed |
+| one coarse segment over four medium segments, at VOUT = 0.6 V with every other gate at VIN, so that a carry or borrow never lowers the current (second review, case 3) | at least 0.9, at most 1.1 | 1.0017 |  | fs_hot | 1.0001 | 1.0017 | met |
+| one medium segment over four fine segments, at VOUT = 0.6 V with every other gate at VIN, so that a carry or borrow never lowers the current (second review, case 3) | at least 0.9, at most 1.1 | 1.0044 |  | fs_hot | 1.0005 | 1.0044 | met |
+| one fine segment over the quivering code 16, the 4 Wq segment alone, at VOUT = 0.6 V with every other gate at VIN, so that a carry or borrow never lowers the current (second review, case 3) | at least 0.9, at most 1.1 | 1.0115 |  | fs_hot | 1.0008 | 1.0115 | met |
+| the proportional segment over the quivering code 4, the Wq segment alone, at VOUT = 0.6 V with every other gate at VIN, so that a carry or borrow never lowers the current (second review, case 3) | at least 0.9, at most 1.1 | 0.99999 |  | fs_hot | 0.99999 | 1 | met |
