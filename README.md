@@ -57,8 +57,8 @@ The figures below come from `signoff run signoff/ldo.toml` in the clean-clone ru
 | coarse_switch_open fault | caught by load_current (0.918 mA at sf_cold) |
 | guard rings, `make check-rings` | pass, the comparator's pair, core_n and logic_n in ptap rings on VSS, its core_p and logic_p in ntap rings on VIN, and the switch array in an ntap ring on VIN |
 | missing_guard_ring fault | caught by `make check-rings`, which prints `comparator pair: FAIL no ptap ring around the 10 devices` |
-| pytest in the same run | 359 passed, and the 7 listed misses as strict xfails |
-| .ci/run wall time, clean clone of f11a59f on this machine's 8 cores | 560 s in all, 348 s of it in `make signoff` |
+| pytest in the same run | 376 passed, and the 7 listed misses as strict xfails |
+| .ci/run wall time, clean clone of b9a8351 on this machine's 8 cores | 759 s in all, 540 s of it in `make signoff` |
 
 ## Packages
 

@@ -2,7 +2,7 @@
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | every switch on, VOUT held 3 % low at 0.582 V | at least 1 | 1.1271 | mA | sf_cold | 1.1271 | 30.842 | met |
-| every switch off with its gate at VIN, VOUT at 0.6 V; the lightest load that can still be regulated | at most 100 | 42.661 | uA | fs_hot | 7.4686e-05 | 42.661 | met (stretch) |
+| every switch off with its gate at VIN, VOUT at 0.6 V; the lightest load that can still be regulated | at most 100 | 42.661 | uA | fs_hot | 7.4689e-05 | 42.661 | met (stretch) |
 | loop running at 1 mA load, largest distance from 0.6 V in steady state | at most 3 |  | % |  |  |  | not measured |
 | 10 MHz clock, 1 mA load, IIN minus IOUT averaged over whole CCLK periods | at most 10 |  | uA |  |  |  | not measured |
 | 0.5 mA load, peak-to-peak in steady state | at most 20 |  | mV |  |  |  | not measured |
