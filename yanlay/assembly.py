@@ -37,6 +37,26 @@ def via1(lay, x, y):
     lay.paint("via1", Rect(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF))
 
 
+def pack_tracks(spans, order):
+    """Left-edge track assignment: nets whose spans do not come near each other share a track.
+
+    Nets go in the order that the key order gives, and each takes the lowest
+    track index whose last span ends TRACK_SPACING or more before its own.
+    """
+    ends, tracks = [], {}
+    for net in sorted(spans, key=order):
+        low, high = min(spans[net]), max(spans[net])
+        for index, end in enumerate(ends):
+            if low - end >= TRACK_SPACING:
+                break
+        else:
+            index = len(ends)
+            ends.append(None)
+        ends[index] = high
+        tracks[net] = index
+    return tracks
+
+
 def via2(lay, x, y):
     lay.paint("m2", Rect(x - VIA2_PAD[0], y - VIA2_PAD[1], x + VIA2_PAD[0], y + VIA2_PAD[1]))
     lay.paint("m3", Rect(x - TRUNK_HALF, y - TRUNK_HALF, x + TRUNK_HALF, y + TRUNK_HALF))
@@ -138,21 +158,10 @@ class Group:
         return lay
 
     def _pack(self, spans):
-        """Left-edge track assignment: nets whose spans do not come near each other share a track.
-
-        The nets named in first are packed before the rest, so that they get the
-        tracks nearest the strips and the shortest stubs.
-        """
-        ends, tracks = [], {}
-        for net in sorted(spans, key=lambda one: (one not in self.first, min(spans[one]), one)):
-            low, high = min(spans[net]), max(spans[net])
-            for index, end in enumerate(ends):
-                if low - end >= TRACK_SPACING:
-                    break
-            else:
-                index = len(ends)
-                ends.append(None)
-            ends[index] = high
+        """The nets named in first are packed before the rest, so that they get the
+        tracks nearest the strips and the shortest stubs."""
+        tracks = {}
+        for net, index in pack_tracks(spans, lambda one: (one not in self.first, min(spans[one]), one)).items():
             step = TRACK_HALF + 0.05 + index * TRACK_PITCH
             tracks[net] = round(self.channel - step if self.below else self.channel + step, 3)
         return tracks

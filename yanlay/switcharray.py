@@ -15,7 +15,7 @@ from dataclasses import dataclass, field
 from fractions import Fraction
 
 from . import tech
-from .assembly import TRACK_HALF, TRACK_PITCH, TRACK_SPACING, TRUNK_HALF, via1, via2
+from .assembly import TRACK_HALF, TRACK_PITCH, TRUNK_HALF, VIA2_PAD, pack_tracks, via1, via2
 from .guardring import CLEARANCE, Ring
 from .magic import Layout, Rect
 from .mos import CONTACT_INSET, CUT, END, INNER, LEVEL_START, Device
@@ -379,21 +379,13 @@ class SwitchArray:
     def _draw_gates(self):
         lay = self.layout
         spans = {port: [x for x, _, _ in trunks] for port, trunks in self.trunks.items()}
-        ends, top = [], round(self.ring.outer.y0 - CHANNEL_GAP, 3)
-        for port in sorted(spans, key=lambda one: (min(spans[one]), one)):
-            low, high = min(spans[port]), max(spans[port])
-            for index, end in enumerate(ends):
-                if low - end >= TRACK_SPACING:
-                    break
-            else:
-                index = len(ends)
-                ends.append(None)
-            ends[index] = high
+        top = round(self.ring.outer.y0 - CHANNEL_GAP, 3)
+        for port, index in pack_tracks(spans, lambda one: (min(spans[one]), one)).items():
             self.tracks[port] = round(top - TRACK_HALF - index * TRACK_PITCH, 3)
         for port, trunks in self.trunks.items():
             y = self.tracks[port]
             low, high = min(spans[port]), max(spans[port])
-            lay.paint("m2", Rect(low - 0.185, y - TRACK_HALF, high + 0.185, y + TRACK_HALF))
+            lay.paint("m2", Rect(low - VIA2_PAD[0], y - TRACK_HALF, high + VIA2_PAD[0], y + TRACK_HALF))
             for x, landing, landings in trunks:
                 lay.paint("m3", Rect(x - TRUNK_HALF, y - TRUNK_HALF, x + TRUNK_HALF, landing + TRUNK_HALF))
                 via2(lay, x, y)
@@ -401,5 +393,5 @@ class SwitchArray:
                     lay.paint("mcon", Rect(x - CUT / 2, level - CUT / 2, x + CUT / 2, level + CUT / 2))
                     via1(lay, x, level)
                     via2(lay, x, level)
-            lay.label(port, "m2", Rect(low - 0.185, y - TRACK_HALF, low + 0.185, y + TRACK_HALF),
+            lay.label(port, "m2", Rect(low - VIA2_PAD[0], y - TRACK_HALF, low + VIA2_PAD[0], y + TRACK_HALF),
                       self.ports.index(port) + 1)
