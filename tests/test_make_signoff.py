@@ -11,11 +11,12 @@ OLD_TABLE = "| Row | Limit |\n|---|---|\n| from the last run | at most 1 |\n"
 NEW_TABLE = "| Row | Limit |\n|---|---|\n| from this run | at most 2 |\n"
 
 
-def make_signoff(folder, status, writes_table):
+def make_signoff(folder, status, writes_table, cells_status=0):
     """Run the signoff target in folder with a stand-in signoff, leaving out the build."""
     tools = folder / "bin"
     tools.mkdir()
-    script = ["#!/bin/sh", '[ "$1 $2" = "run signoff/ldo.toml" ] || exit 99']
+    script = ["#!/bin/sh", f'[ "$*" = "run signoff/lvt_cells.toml --only abutment,original" ] && exit {cells_status}',
+              '[ "$1 $2" = "run signoff/ldo.toml" ] || exit 99']
     if writes_table:
         script += ["mkdir -p build/signoff/ldo/spec", f"printf '%s' '{NEW_TABLE}' > build/signoff/ldo/spec/table.md"]
     script.append(f"exit {status}")
@@ -63,3 +64,10 @@ def test_a_missing_spec_folder_is_made(tmp_path):
     result = make_signoff(tmp_path, 0, writes_table=True)
     assert result.returncode == 0, result.stderr
     assert (tmp_path / "spec/table.md").read_text().startswith(HEADER + "\n")
+
+
+def test_a_failing_cell_check_stops_the_run(project):
+    result = make_signoff(project, 0, writes_table=True, cells_status=1)
+    assert result.returncode != 0
+    assert "signoff] Error 1" in result.stderr
+    assert (project / "spec/table.md").read_text() == OLD_TABLE

@@ -5,7 +5,8 @@ import re
 from pathlib import Path
 
 KIT_LINE = re.compile(r"^\.lib \S+/sky130\.lib\.spice tt$", re.M)
-CELL_INCLUDE = re.compile(r"^\.include \.\./build/(\w+)/\1\.spice$", re.M)
+# a cell's own netlist, or the library of every lvt cell
+CELL_INCLUDE = re.compile(r"^\.include \.\./build/(?:(\w+)/\1|lvt/lvt_cells)\.spice$", re.M)
 
 
 class DeckError(ValueError):
@@ -27,8 +28,8 @@ def _one(pattern, text, what):
 def rewrite(text, section, extra_lines, netlist, library=None):
     """The deck with its kit line loading section, extra_lines after it, and its cell include reading netlist.
 
-    The kit line is `.lib .../sky130.lib.spice tt` and the include is `.include ../build/CELL/CELL.spice`,
-    as signoff's benches carry them.
+    The kit line is `.lib .../sky130.lib.spice tt` and the include is `.include ../build/CELL/CELL.spice`
+    or `.include ../build/lvt/lvt_cells.spice`, as signoff's benches carry them.
     """
     _one(KIT_LINE, text, "kit line `.lib .../sky130.lib.spice tt`")
     _one(CELL_INCLUDE, text, "cell include `.include ../build/CELL/CELL.spice`")

@@ -12,6 +12,14 @@ def _um(value):
     return f"{steps * GRID:.3f}um"
 
 
+def _units(value):
+    """A mask hint coordinate: Magic reads these in lambda of 10 nm, so a 5 nm step is a half."""
+    steps = round(value / GRID)
+    if abs(value / GRID - steps) > 1e-6:
+        raise ValueError(f"coordinate {value} um is off the {GRID} um grid")
+    return f"{steps / 2:g}"
+
+
 @dataclass(frozen=True)
 class Rect:
     x0: float
@@ -52,10 +60,15 @@ class Layout:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     subcells: list = field(default_factory=list)
+    hints: list = field(default_factory=list)
 
     def paint(self, layer, rect):
         self.shapes.append((layer, rect))
         return rect
+
+    def hint(self, layer, rect):
+        """A rectangle that Magic adds to a mask layer in the GDS, such as an implant, through MASKHINTS."""
+        self.hints.append((layer, rect))
 
     def label(self, text, layer, rect, port=0):
         self.labels.append(Label(text, layer, rect, port))
@@ -95,5 +108,10 @@ class Layout:
             lines.append(f"label {one.text} c {one.layer}")
             if one.port:
                 lines.append(f"port make {one.port}")
+        masks = {}
+        for layer, rect in self.hints:
+            masks.setdefault(layer, []).extend(_units(value) for value in (rect.x0, rect.y0, rect.x1, rect.y1))
+        for layer, values in masks.items():
+            lines.append(f'property MASKHINTS_{layer} "{" ".join(values)}"')
         lines += [f"save {self.name}"]
         return "\n".join(lines) + "\n"
