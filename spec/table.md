@@ -20,3 +20,5 @@
 | one medium segment over four fine segments, at VOUT = 0.6 V with every other gate at VIN, so that a carry or borrow never lowers the current (second review, case 3) | at least 0.9, at most 1.1 | 1.0044 |  | fs_hot | 1.0005 | 1.0044 | met |
 | one fine segment over the quivering code 16, the 4 Wq segment alone, at VOUT = 0.6 V with every other gate at VIN, so that a carry or borrow never lowers the current (second review, case 3) | at least 0.9, at most 1.1 | 1.0115 |  | fs_hot | 1.0008 | 1.0115 | met |
 | the proportional segment over the quivering code 4, the Wq segment alone, at VOUT = 0.6 V with every other gate at VIN, so that a carry or borrow never lowers the current (second review, case 3) | at least 0.9, at most 1.1 | 0.99999 |  | fs_hot | 0.99999 | 1 | met |
+| the flip-flop's worse clock-to-Q at a fan-out of four plus its worse setup, within the 50 ns half period, so that the lvt logic runs at 10 MHz with half a period to spare at every corner (the plan, section Own lvt logic; review of plan version 4, finding 1) | at most 50 | 319 | ns | sf_cold | 13.713 | 319 | missed |
+| the flip-flop's VPWR leakage in its worst static state, so that the always-on flip-flops fit the quiescent budget without shorter PMOS (the plan, section Own lvt logic; review of plan version 4, finding 1) | at most 15 | 8.4305 | nA | ff_hot | 8.4305 | 8.4305 | met |
