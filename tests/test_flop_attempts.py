@@ -57,7 +57,7 @@ def test_an_empty_output_fails():
 
 
 def test_the_worst_leakage_state_is_the_last_announced():
-    log = (CASES / "leakage_states.log").read_text()
+    log = (CASES / "leakage_states.txt").read_text()
     assert attempts.leakage_state(log) == "RESET_B 1 CLK 1 D 0 stored 1"
 
 

@@ -20,20 +20,20 @@ def parse(case, expected=REFERENCE_KEYS):
 
 # parsing
 def test_a_clean_reference_run_gives_its_printed_values():
-    values = parse("reference_clean.log")
+    values = parse("reference_clean.txt")
     assert values == {"lead_rise0": 4.9989e-07, "tcq_rise0": 2.453e-09, "lead_fall0": 4.99777e-07,
                       "tcq_fall0": 2.787e-09}
 
 
 def test_measure_lines_are_not_taken_for_printed_values():
-    values = parse("reference_clean.log")
+    values = parse("reference_clean.txt")
     assert "edge_rise0" not in values and "out_fall0" not in values
 
 
 @pytest.mark.parametrize("case, message", [
-    ("reference_truncated.log", "left lead_fall0, tcq_fall0 unparsed"),
-    ("reference_garbled.log", "tcq_fall0 = 2.787000e-0g, which is not a number"),
-    ("reference_failed_measure.log", "printed an error: Error: measure  out_fall0"),
+    ("reference_truncated.txt", "left lead_fall0, tcq_fall0 unparsed"),
+    ("reference_garbled.txt", "tcq_fall0 = 2.787000e-0g, which is not a number"),
+    ("reference_failed_measure.txt", "printed an error: Error: measure  out_fall0"),
 ])
 def test_a_faulty_run_fails(case, message):
     with pytest.raises(sizing.RunError, match=message):
@@ -41,7 +41,7 @@ def test_a_faulty_run_fails(case, message):
 
 
 def test_a_value_printed_twice_differently_fails():
-    text = (CASES / "reference_clean.log").read_text() + "tcq_rise0 = 2.454000e-09\n"
+    text = (CASES / "reference_clean.txt").read_text() + "tcq_rise0 = 2.454000e-09\n"
     with pytest.raises(sizing.RunError, match="tcq_rise0 twice"):
         sizing.parse(text, REFERENCE_KEYS, "twice")
 
@@ -217,6 +217,6 @@ def test_a_run_with_the_same_deck_and_a_log_is_read_back(tmp_path, monkeypatch):
     folder = tmp_path / "reread"
     folder.mkdir()
     (folder / "deck.spice").write_text("* reread\n.end\n")
-    (folder / "run.log").write_text((CASES / "reference_clean.log").read_text())
+    (folder / "run.log").write_text((CASES / "reference_clean.txt").read_text())
     monkeypatch.setattr(sizing.subprocess, "run", lambda *args, **kwargs: pytest.fail("ngspice ran again"))
     assert sizing.run("reread", deck)["tcq_fall0"] == 2.787e-09
