@@ -6,9 +6,9 @@ token rows, one per device row, that alternate diffusion slots and gate
 columns. A diffusion token is a contacted net, "~" for diffusion that runs
 on uncontacted between two gates, "." for no diffusion, or "LEFT|RIGHT"
 where the row breaks and restarts. A gate token is the gate's net or "."
-for no device. Nets other than the rails are routed on five horizontal
-tracks, in metal 1 or, in the three tracks between the rows, in local
-interconnect, and climb to them on local interconnect.
+for no device, and a PMOS gate marked with * sits in a series stack. Nets
+other than the rails are routed on a grid of the columns and five
+horizontal tracks, in local interconnect, metal 1 and metal 2.
 """
 
 import random
@@ -93,13 +93,6 @@ class Column:
     @property
     def width(self):
         return max(length for gate, length in zip(self.gates, self.lengths) if gate != ".")
-
-
-@dataclass
-class Route:
-    net: str
-    layer: str
-    track: int
 
 
 def _up(value, step=tech.GRID):
@@ -484,7 +477,6 @@ class Grid:
         xs.update(round(column.x, 3) for column in cell.columns)
         self.xs = sorted(xs)
         self.index = {x: i for i, x in enumerate(self.xs)}
-        self.gate_x = {round(column.x, 3) for column in cell.columns}
         # contact nodes at the outer tracks, with the net that owns each
         self.fixed = {}
         for slot in cell.slots:
