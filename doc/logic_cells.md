@@ -55,7 +55,7 @@ signoff/ldo.toml lists the cells under [library] as row cells with their abstrac
 
 The figures are those of the run of `make signoff` on the tree as committed, and of the clean-clone CI run in the README.
 
-The analog configuration runs no abutment or original check, so signoff/lvt_cells.toml, a configuration of kind cells with the same cells, runs those two alone with `signoff run signoff/lvt_cells.toml --only abutment,original`, and `make signoff` runs it before the main configuration. Its verdict is PARTIAL, since the other checks of that kind are left to signoff/ldo.toml or, like routed, logic, liberty and arcs, are not part of this issue. The abutment check places every pair of cells in every flip and a cell against itself above and below, with lvt_tap, lvt_inverter_1 and lvt_flop as the neighbours in place of the kit's cells.
+The analog configuration runs no abutment or original check, so signoff/lvt_cells.toml, a configuration of kind cells with the same cells, runs those two alone with `signoff run signoff/lvt_cells.toml --only abutment,original`, and `make signoff` runs it before the main configuration. Its verdict is PARTIAL, since the other checks of that kind are left to signoff/ldo.toml or, like routed, logic, liberty and arcs, are not run on the cell set yet. The abutment check places every pair of cells in every flip and a cell against itself above and below, with lvt_tap, lvt_inverter_1 and lvt_flop as the neighbours in place of the kit's cells.
 
 signoff's LVS fails lvt_tap with "the schematic holds no device", and a tap holds none. This stays open in signoff/pending as a row of the tool, and `make check-tap` stands in for it. It extracts the tap's GDS with Magic and passes only if the substrate is named VSS and the only other nodes are VGND and VPWR, so that an untied n-well, an open substrate tap or a short between the rails fails (yanlay/tapcheck.py, tests in tests/test_logic_cells.py). The fault untied_tap_well draws the tap without its N+ tap in a copy of the project, and signoff's faults check confirms that `make check-tap` then fails.
 
@@ -157,7 +157,7 @@ Shortening the stacks pays for itself in speed but costs leakage four times over
 
 ### Choice
 
-We keep every PMOS of the flop and the clock gate at 1 um, the reference. Attempts 5 and 6 keep the leakage row and buy 19 to 26 % at ss and sf_cold, which still leaves the row missed by 1.5 to 4.7 times, and they raise the flop's worst-state leakage from 8.43 nA to 13.1 and 14.2 nA. The always-on part of fast_control already leaks more than the plan's 0.7 uA with its 34 flip-flops at 1 um (section Leakage of fast_control), so we don't spend leakage on a speed-up that doesn't meet the row, as the plan asks (the plan, section Own lvt logic). The timing at ss and sf_cold needs another flop structure, or a slower lvt clock at those corners, and this issue changes neither.
+We keep every PMOS of the flop and the clock gate at 1 um, the reference. Attempts 5 and 6 keep the leakage row and buy 19 to 26 % at ss and sf_cold, which still leaves the row missed by 1.5 to 4.7 times, and they raise the flop's worst-state leakage from 8.43 nA to 13.1 and 14.2 nA. The always-on part of fast_control already leaks more than the plan's 0.7 uA with its 34 flip-flops at 1 um (section Leakage of fast_control), so we don't spend leakage on a speed-up that doesn't meet the row, as the plan asks (the plan, section Own lvt logic). The timing at ss and sf_cold needs another flop structure, or a slower lvt clock at those corners, and the cell set as built has neither.
 
 ### Not met
 
@@ -434,7 +434,7 @@ expected failure, and it turns into a failure once the counter runs clean at sf_
 
 ### Not run
 
-We ran only tt and sf_cold, which the issue asks for. The runs use the cells' schematics, not their extracted
+We ran only tt and sf_cold, the typical corner and the slowest. The runs use the cells' schematics, not their extracted
 layouts, and the Liberty file has no timing, so the mapping does not weigh the speed of NAND2 against NOR2.
 
 ## Not met or not done
