@@ -109,8 +109,28 @@ class RoutingError(ValueError):
     """No assignment of tracks and layers fits the cell's nets."""
 
 
+class Drawn:
+    """What a logic cell and the tap share: conductors noted by net for the abstract, and the row frame."""
+
+    def _paint(self, net, layer, rect):
+        """Paint a conductor of a net, and note it for the abstract."""
+        self.net_shapes.setdefault(net, []).append((layer, rect))
+        return self.layout.paint(layer, rect)
+
+    def _frame(self):
+        """The hd rails with a contact on every site, and the n-well over the upper half."""
+        lay, w = self.layout, self.width
+        for rail, y in (("VGND", 0.0), ("VPWR", HEIGHT)):
+            self._paint(rail, "m1", Rect(0, y - RAIL_HALF, w, y + RAIL_HALF))
+            self._paint(rail, "li", Rect(0, y - LI_RAIL_HALF, w, y + LI_RAIL_HALF))
+            for step in range(int(round(w / SITE))):
+                x = SITE / 2 + step * SITE
+                lay.paint("mcon", Rect(x - HALF, y - HALF, x + HALF, y + HALF))
+        lay.paint("nwell", Rect(-WELL_OVERHANG, NWELL_BOTTOM, w + WELL_OVERHANG, HEIGHT + WELL_OVERHANG))
+
+
 @dataclass
-class LogicCell:
+class LogicCell(Drawn):
     """One cell: its token rows, sizes, ports and function, drawn on construction."""
 
     name: str
@@ -287,14 +307,7 @@ class LogicCell:
 
     def _draw(self):
         lay, w = self.layout, self.width
-        # rails and wells
-        for rail, y in (("VGND", 0.0), ("VPWR", HEIGHT)):
-            self._paint(rail, "m1", Rect(0, y - RAIL_HALF, w, y + RAIL_HALF))
-            self._paint(rail, "li", Rect(0, y - LI_RAIL_HALF, w, y + LI_RAIL_HALF))
-            for step in range(int(round(w / SITE))):
-                x = SITE / 2 + step * SITE
-                lay.paint("mcon", Rect(x - HALF, y - HALF, x + HALF, y + HALF))
-        lay.paint("nwell", Rect(-WELL_OVERHANG, NWELL_BOTTOM, w + WELL_OVERHANG, HEIGHT + WELL_OVERHANG))
+        self._frame()
         lay.paint("pwell", Rect(0, 0, w, NWELL_BOTTOM - 0.35))
         # Implants and the lvt marker span the whole cell, as the hd cells' do, so that
         # neighbours in a row and the flipped row above merge with them.
@@ -404,11 +417,6 @@ class LogicCell:
         self._paint(net, "li", Rect(x - LI_PAD[0], y - LI_PAD[1], x + LI_PAD[0], y + LI_PAD[1]))
         lay.paint("pc", Rect(x - HALF, y - HALF, x + HALF, y + HALF))
         return track
-
-    def _paint(self, net, layer, rect):
-        """Paint a conductor of a net, and note it for the abstract."""
-        self.net_shapes.setdefault(net, []).append((layer, rect))
-        return self.layout.paint(layer, rect)
 
     def _nets(self):
         lay, grid = self.layout, self.grid
@@ -728,7 +736,7 @@ def build(name, sizes=None):
 
 
 @dataclass
-class TapCell:
+class TapCell(Drawn):
     """Well tap to VPWR and substrate tap to VSS on a strap of its own, away from the ground rail.
 
     The engine's rows carry a virtual ground on their lower rail, so the
@@ -751,13 +759,7 @@ class TapCell:
     def __post_init__(self):
         self.layout = lay = Layout(self.name)
         w, x = self.width, self.width / 2
-        for rail, y in (("VGND", 0.0), ("VPWR", HEIGHT)):
-            self._paint(rail, "m1", Rect(0, y - RAIL_HALF, w, y + RAIL_HALF))
-            self._paint(rail, "li", Rect(0, y - LI_RAIL_HALF, w, y + LI_RAIL_HALF))
-            for step in range(int(round(w / SITE))):
-                mx = SITE / 2 + step * SITE
-                lay.paint("mcon", Rect(mx - HALF, y - HALF, mx + HALF, y + HALF))
-        lay.paint("nwell", Rect(-WELL_OVERHANG, NWELL_BOTTOM, w + WELL_OVERHANG, HEIGHT + WELL_OVERHANG))
+        self._frame()
         # substrate tap and its strap
         lay.paint("psd", Rect(x - 0.21, 0.32, x + 0.21, 0.85))
         lay.paint("psc", Rect(x - HALF, 0.42, x + HALF, 0.77))
@@ -778,9 +780,6 @@ class TapCell:
         lay.label("VGND", "m1", Rect(SITE / 2 - HALF, -HALF, SITE / 2 + HALF, HALF), 2)
         lay.label("VPWR", "m1", Rect(SITE / 2 - HALF, HEIGHT - HALF, SITE / 2 + HALF, HEIGHT + HALF), 3)
 
-    def _paint(self, net, layer, rect):
-        self.net_shapes.setdefault(net, []).append((layer, rect))
-        return self.layout.paint(layer, rect)
 
 
 def abstract(cell):
