@@ -1,13 +1,13 @@
 import os
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from yanlay import controlsim, synthesis
+from yanlay import controlsim, quiverloop, synthesis
 
 ROOT = Path(__file__).resolve().parent.parent
+TABLES = controlsim.read_unit_tables(ROOT / controlsim.UNIT_TABLES)
 PENDING = ROOT / "signoff/pending"
 CONTROL_CASES = ROOT / "tests/cases/control"
 # what a run of the testbench reads
@@ -19,6 +19,11 @@ STARTUP_GOAL_US = 1.5
 RIPPLE_LIMIT_MV = 20.0
 RIPPLE_GOAL_MV = 5.0
 RIPPLE_PERIODS = 100
+STEADY_PERIODS = 64
+JUDGED_PERIODS = 20
+# flip-flops on clocks that pulse on every LCLK edge, and in all, from the testbench's table of clock nets
+EVERY_EDGE_FLOPS = 9 + 2 + 1
+ALL_FLOPS = 71
 # the regulated rows' 3 % window around 0.6 V
 REGULATED_MV = (582.0, 618.0)
 STEP_UP_NS, STEP_DOWN_NS = 30000, 60000
@@ -30,14 +35,36 @@ RAMP_NS, RAMP_LENGTH_NS = 30000, 100000
 FULL = "fff"
 EMPTY = "000"
 
+LIGHT_LOAD_UA = 100
+OFFSETS_MV = (10, -10)
+# the lvt replica's delay that holds LCLK at every second and every fourth CLK edge
+HELD_RATIOS = {2: 150, 4: 350}
+HELD_CORNERS = ("ss", "sf_cold")
+# the replica's end and the hd replica's DONE swept over one CLK period
+SWEEP_STEPS = 8
+SWEEP_CORNER = "tt"
+
 # failing cases, each with its row in signoff/pending
-MISSES = {"load_step_ff_hot": "yanlay:miss:control_load_step_ff_hot",
-          "offset_-10": "yanlay:miss:control_startup_offset_minus_10"}
+MISSES = {name: f"yanlay:miss:control_{name.replace('-', 'minus_').replace('+', 'plus_')}" for name in (
+    "startup_ss_ratio_2_500", "startup_ss_ratio_4_500", "startup_ss_ratio_4_1000", "load_step_sf_cold",
+    "load_step_ss_ratio_4", "load_step_sf_cold_ratio_2", "load_step_sf_cold_ratio_4", "offset_ss_-10",
+    "offset_ff_hot_-10", "offset_sf_cold_+10", "offset_sf_cold_-10", "offset_fs_hot_+10", "offset_fs_hot_-10")}
 
 
-def case(corner, events, stop_ns, cclk_every=None, seed=1, offset_mv=0.0):
+def case(corner, events, stop_ns, cclk_every=None, seed=1, offset_mv=0.0, replica_ns=None,
+         done_phase_ns=controlsim.DONE_PHASE_NS):
     every = controlsim.CCLK_PERIODS[corner] if cclk_every is None else cclk_every
-    return corner, controlsim.stimulus(corner, every, seed, offset_mv, stop_ns, events)
+    return corner, controlsim.stimulus(corner, every, seed, offset_mv, stop_ns, events, replica_ns, done_phase_ns)
+
+
+def sweep_point(step):
+    """The lvt replica's delay and DONE's phase of one sweep step, each a sixteenth of a period off the edges."""
+    phase = controlsim.CLOCK_PERIOD_NS * (2 * step + 1) / (2 * SWEEP_STEPS)
+    return 50 + phase, phase
+
+
+def load_step_events():
+    return controlsim.start_events(LIGHT_LOAD_UA) + [(STEP_UP_NS, "load_ua", 500), (STEP_DOWN_NS, "load_ua", 100)]
 
 
 def scenarios():
@@ -45,6 +72,11 @@ def scenarios():
     for corner in CORNERS:
         for load in START_LOADS_UA:
             found[f"startup_{corner}_{load}"] = case(corner, controlsim.start_events(load), 40000)
+        found[f"steady_{corner}"] = case(corner, controlsim.start_events(LIGHT_LOAD_UA), 40000)
+        found[f"load_step_{corner}"] = case(corner, load_step_events(), 90000)
+        for offset in OFFSETS_MV:
+            found[f"offset_{corner}_{offset:+d}"] = case(corner, controlsim.start_events(500), 40000,
+                                                         offset_mv=offset)
         found[f"wake_{corner}"] = case(corner, controlsim.start_events(500) + [(EN_OFF_NS, "en", 0),
                                                                                 (EN_ON_NS, "en", 1)], 60000)
         # 66 to 104 Wq passes a medium-to-coarse carry at 80 Wq and a fine-to-medium carry at 96 Wq
@@ -54,19 +86,23 @@ def scenarios():
     found["dropout"] = case("sf_cold", controlsim.start_events(1100), 30000)
     found["dropout_forced"] = case("sf_cold", [(0, "reset_b", 0), (200, "load_ua", 1100), (200, "reset_b", 1),
                                                (300, "force_on", 1)], 30000)
-    for corner in ("ss", "ff_hot"):
-        found[f"load_step_{corner}"] = case(corner, controlsim.start_events(100) + [(STEP_UP_NS, "load_ua", 500),
-                                                                                     (STEP_DOWN_NS, "load_ua", 100)],
-                                            90000)
-    for corner in ("ff_hot", "fs_hot"):
-        found[f"empty_{corner}"] = case(corner, controlsim.start_events(100), 40000)
+    for corner in HELD_CORNERS:
+        for ratio, replica in HELD_RATIOS.items():
+            held = f"{corner}_ratio_{ratio}"
+            for load in START_LOADS_UA:
+                found[f"startup_{held}_{load}"] = case(corner, controlsim.start_events(load), 40000, replica_ns=replica)
+            found[f"steady_{held}"] = case(corner, controlsim.start_events(LIGHT_LOAD_UA), 40000, replica_ns=replica)
+            found[f"load_step_{held}"] = case(corner, load_step_events(), 90000, replica_ns=replica)
+    for step in range(SWEEP_STEPS):
+        replica, phase = sweep_point(step)
+        found[f"sweep_{step}"] = case(SWEEP_CORNER, controlsim.start_events(66, "load_wq")
+                                      + [(RAMP_NS, "ramp_wq", 104, RAMP_LENGTH_NS)], RAMP_NS + RAMP_LENGTH_NS + 10000,
+                                      replica_ns=replica, done_phase_ns=phase)
     for corner, load in MOVE_LOADS_WQ.items():
         # one fine segment more load than the start-up settled on
         found[f"one_move_{corner}"] = case(corner, controlsim.start_events(load, "load_wq")
                                            + [(MOVE_NS, "load_wq", load + 4)], 50000)
     found["reset"] = case("tt", controlsim.start_events(500) + [(1200, "reset_b", 0), (1500, "reset_b", 1)], 20000)
-    for offset in (10, -10):
-        found[f"offset_{offset:+d}"] = case("tt", controlsim.start_events(500), 20000, offset_mv=offset)
     found["random_cclk"] = case("tt", controlsim.start_events(500), 30000, cclk_every=0, seed=7)
     return found
 
@@ -123,14 +159,36 @@ def test_search_bias_at_ss_locks_once(traces):
     assert set(states_after(trace, locks[0])) == {"lock"}
 
 
+@pytest.mark.parametrize("load", START_LOADS_UA)
 @pytest.mark.parametrize("corner", CORNERS)
-def test_steady_ripple_at_half_a_milliamp(traces, corner):
-    trace = traces[f"startup_{corner}_500"]
+def test_steady_ripple(traces, corner, load):
+    trace = traces[f"startup_{corner}_{load}"]
     figure = controlsim.startup(trace, controlsim.ENABLE_NS)
     ripple = controlsim.ripple(trace, figure.judge_ns, RIPPLE_PERIODS)
-    print(f"ripple {corner} 500 uA: {ripple:.2f} mV peak to peak over {RIPPLE_PERIODS} CLK periods "
+    print(f"ripple {corner} {load} uA: {ripple:.2f} mV peak to peak over {RIPPLE_PERIODS} CLK periods "
           f"from {figure.judge_ns} ns, goal {RIPPLE_GOAL_MV} mV")
     assert ripple < RIPPLE_LIMIT_MV
+
+
+def light_load_window(trace):
+    """The last RIPPLE_PERIODS periods of a run at the light load, after LOCKED has risen."""
+    locks = controlsim.rises(trace, "locked", after=controlsim.ENABLE_NS)
+    assert locks, f"{trace.source}: the engine never locked"
+    edges = trace.edges[-RIPPLE_PERIODS:]
+    assert edges[0].t_ns > locks[0], f"{trace.source}: the judged periods begin before the lock"
+    return edges
+
+
+@pytest.mark.parametrize("name", [listed(f"steady_{corner}") for corner in CORNERS]
+                         + [listed(f"steady_{corner}_ratio_{ratio}") for corner in HELD_CORNERS
+                            for ratio in HELD_RATIOS])
+def test_light_load_stays_in_the_window(traces, name):
+    edges = light_load_window(traces[name])
+    low, high = min(edge.vmin_mv for edge in edges), max(edge.vmax_mv for edge in edges)
+    counts = [edge.count for edge in edges]
+    print(f"{name} at {LIGHT_LOAD_UA} uA: VOUT {low:.2f} to {high:.2f} mV, {high - low:.2f} mV peak to peak, "
+          f"count {min(counts)} to {max(counts)}, code {edges[-1].code.text}, LCLK every {edges[-1].ratio} CLK edges")
+    assert REGULATED_MV[0] <= low and high <= REGULATED_MV[1]
 
 
 def test_startup_with_a_drawn_cclk_period(traces):
@@ -147,6 +205,56 @@ def test_startup_with_a_drawn_cclk_period(traces):
     assert min(gaps) < 8 and max(gaps) > 8
 
 
+@pytest.mark.parametrize("name", [listed(f"startup_{corner}_ratio_{ratio}_{load}") for corner in HELD_CORNERS
+                                  for ratio in HELD_RATIOS for load in START_LOADS_UA])
+def test_startup_with_lclk_held_slower(traces, name):
+    trace = traces[name]
+    figure = controlsim.startup(trace, controlsim.ENABLE_NS)
+    judged = trace.at(figure.judge_ns)
+    ratios = {edge.ratio for edge in trace.edges if edge.t_ns > controlsim.ENABLE_NS + 1000}
+    print(f"{name}: {figure.startup_us} us, RUN at {figure.run_ns} ns, code {judged.code.text} count {judged.count}, "
+          f"LCLK every {sorted(ratios)} CLK edges")
+    assert len(ratios) == 1
+    assert figure.startup_us is not None and figure.startup_us <= STARTUP_LIMIT_US
+
+
+# the replicas' ends swept over the CLK period
+@pytest.mark.parametrize("step", range(SWEEP_STEPS))
+def test_replica_end_anywhere_in_the_period(traces, step):
+    # The testbench fails the run on any LCLK or CCLK phase shorter than 50 ns, so a run that returns has none.
+    trace = traces[f"sweep_{step}"]
+    replica, phase = sweep_point(step)
+    moves = controlsim.code_moves(trace, RAMP_NS, trace.end_ns)
+    unmatched = controlsim.unmatched_moves(trace, RAMP_NS, trace.end_ns)
+    ratios = sorted({edge.ratio for edge in trace.edges if edge.t_ns > RAMP_NS})
+    print(f"sweep {step}: lvt replica {replica} ns, DONE {phase} ns into the period, LCLK every {ratios} CLK edges, "
+          f"{len(moves)} fine moves on the ramp, {len(unmatched)} without their move by 16")
+    assert len(moves) >= 8
+    assert unmatched == []
+
+
+def test_the_ratio_follows_the_replica(traces):
+    found = {step: {edge.ratio for edge in traces[f"sweep_{step}"].edges if edge.t_ns > RAMP_NS}
+             for step in range(SWEEP_STEPS)}
+    print(f"LCLK ratio over the sweep: {found}")
+    assert found == {step: {1 if sweep_point(step)[0] < controlsim.CLOCK_PERIOD_NS else 2}
+                     for step in range(SWEEP_STEPS)}
+
+
+def test_few_flops_see_each_lclk_edge_in_steady_state(traces):
+    trace = traces["startup_tt_500"]
+    figure = controlsim.startup(trace, controlsim.ENABLE_NS)
+    edges = controlsim.periods_after(trace, figure.judge_ns, STEADY_PERIODS)
+    clocked = [edge.flops for edge in edges if edge.lclk]
+    print(f"flip-flops clocked on each LCLK edge at tt, 0.5 mA, over {STEADY_PERIODS} periods from "
+          f"{figure.judge_ns} ns: least {min(clocked)}, mean {sum(clocked) / len(clocked):.2f}, "
+          f"greatest {max(clocked)}, of {ALL_FLOPS}")
+    assert len(clocked) == STEADY_PERIODS
+    # the pacer's CLK flip-flops, the capture of UP, the count's bit 0 and the launch counter's bit 0
+    assert min(clocked) >= EVERY_EDGE_FLOPS
+    assert sum(clocked) / len(clocked) <= ALL_FLOPS / 4
+
+
 # dropout and saturation
 def test_dropout_turns_every_segment_on(traces):
     trace, forced = traces["dropout"], traces["dropout_forced"]
@@ -161,7 +269,7 @@ def test_dropout_turns_every_segment_on(traces):
 
 @pytest.mark.parametrize("corner", ("ff_hot", "fs_hot"))
 def test_empty_code_makes_no_move_past_empty(traces, corner):
-    trace = traces[f"empty_{corner}"]
+    trace = traces[f"steady_{corner}"]
     locks = controlsim.rises(trace, "locked", after=controlsim.ENABLE_NS)
     assert locks, "the engine never locked"
     after = [edge for edge in trace.edges if edge.t_ns >= locks[0]]
@@ -198,9 +306,10 @@ def test_carries_never_lower_the_current(traces, corner):
         if later.code == earlier.code:
             continue
         if later.wq > earlier.wq:
-            # the carry keeps the total, and only the quiver's own count of that edge moves it
+            # The carry keeps the total, and only the quiver's own count of that edge and the proportional
+            # segment, which follows UP, move it.
             total = later.wq + later.quiver_wq - earlier.wq - earlier.quiver_wq
-            current = later.array_ua - earlier.array_ua
+            current = later.array_ua - earlier.array_ua - (later.up - earlier.up) * unit
             where = f"{later.t_ns} ns: {earlier.code.text} to {later.code.text}"
             assert abs(total) <= 0.25, where
             assert current >= -0.25 * unit * 1.01, where
@@ -214,7 +323,9 @@ def test_carries_never_lower_the_current(traces, corner):
 
 
 # load steps
-@pytest.mark.parametrize("name", [listed(f"load_step_{corner}") for corner in ("ss", "ff_hot")])
+@pytest.mark.parametrize("name", [listed(f"load_step_{corner}") for corner in CORNERS]
+                         + [listed(f"load_step_{corner}_ratio_{ratio}") for corner in HELD_CORNERS
+                            for ratio in HELD_RATIOS])
 def test_load_step_returns_to_the_window(traces, name):
     trace = traces[name]
     last = trace.edges[-1].t_ns
@@ -261,9 +372,9 @@ def test_reset_in_the_search_clears_every_register(traces):
 
 
 # comparator offset
-@pytest.mark.parametrize("offset", (10, -10))
+@pytest.mark.parametrize("offset", OFFSETS_MV)
 def test_offset_moves_the_output_by_the_offset(traces, offset):
-    trace = traces[f"offset_{offset:+d}"]
+    trace = traces[f"offset_tt_{offset:+d}"]
     figure = controlsim.startup(trace, controlsim.ENABLE_NS)
     edges = controlsim.periods_after(trace, figure.judge_ns, RIPPLE_PERIODS)
     low, high = min(e.vmin_mv for e in edges), max(e.vmax_mv for e in edges)
@@ -274,11 +385,16 @@ def test_offset_moves_the_output_by_the_offset(traces, offset):
     assert 600 + offset - margin <= low and high <= 600 + offset + margin
 
 
-@pytest.mark.parametrize("name", [listed(f"offset_{offset:+d}") for offset in (10, -10)])
+@pytest.mark.parametrize("name", [listed(f"offset_{corner}_{offset:+d}") for corner in CORNERS
+                                  for offset in OFFSETS_MV])
 def test_startup_with_an_offset_at_the_band_edge(traces, name):
     # the comparator's offset band reaches about 10 mV either way, so a die there must start up as well
-    figure = controlsim.startup(traces[name], controlsim.ENABLE_NS)
-    print(f"start-up at tt, 500 uA, {name}: {figure.startup_us} us")
+    trace = traces[name]
+    figure = controlsim.startup(trace, controlsim.ENABLE_NS)
+    judged = controlsim.periods_after(trace, figure.judge_ns - JUDGED_PERIODS * controlsim.CLOCK_PERIOD_NS,
+                                      JUDGED_PERIODS)
+    print(f"start-up at 500 uA, {name}: {figure.startup_us} us, VOUT {min(e.vmin_mv for e in judged):.2f} to "
+          f"{max(e.vmax_mv for e in judged):.2f} mV over the {JUDGED_PERIODS} periods to the judging edge")
     assert figure.startup_us is not None and figure.startup_us <= STARTUP_LIMIT_US
 
 
@@ -297,29 +413,23 @@ def test_monitor_catches_a_register_left_out_of_reset(tmp_path, patched_copy):
         controlsim.run(tmp_path / "run", controlsim.sources(copy), text, None, controlsim.include_dirs(copy))
 
 
+def test_monitor_catches_a_clock_pulse_cut_short(tmp_path, patched_copy):
+    copy = patched_copy(CONTROL_CASES / "ungated_lclk.patch", CONTROL_PARTS)
+    corner, text = scenarios()["steady_ss_ratio_2"]
+    with pytest.raises(controlsim.SimulationError, match="LCLK falls after a high phase of 0.000 ns"):
+        controlsim.run(tmp_path / "run", controlsim.sources(copy), text, None, controlsim.include_dirs(copy))
+
+
+def test_check_finds_a_fine_move_without_its_move_by_16(tmp_path, patched_copy):
+    copy = patched_copy(CONTROL_CASES / "move_without_recentre.patch", CONTROL_PARTS)
+    corner, text = scenarios()["sweep_0"]
+    trace = controlsim.run(tmp_path / "run", controlsim.sources(copy), text, None, controlsim.include_dirs(copy))
+    unmatched = controlsim.unmatched_moves(trace, RAMP_NS, trace.end_ns)
+    print(f"planted: {len(unmatched)} fine moves without their move by 16, the first {unmatched[:1]}")
+    assert unmatched
+
+
 # second calculations of the model
-def unit_table(corner):
-    text = (CONTROL_CASES / "unit_currents.vh").read_text()
-    points = int(re.search(r"UNIT_POINTS = (\d+);", text).group(1))
-    step = float(re.search(r"UNIT_STEP_V = ([\d.e+-]+);", text).group(1))
-    base = CORNERS.index(corner) * points
-    found = {name: {} for name in ("on", "off")}
-    for name, index, value in re.findall(r"unit_(on|off)\[(\d+)\] = ([-\d.e+]+);", text):
-        if base <= int(index) < base + points:
-            found[name][int(index) - base] = float(value)
-    assert len(found["on"]) == len(found["off"]) == points
-
-    def current(on_wq, volts):
-        position = min(max(volts / step, 0.0), points - 1.000001)
-        index, share = int(position), position - int(position)
-        per = {name: found[name][index] * (1 - share) + found[name][index + 1] * share for name in found}
-        return on_wq * per["on"] + (ARRAY_WQ - on_wq) * per["off"]
-    return current
-
-
-ARRAY_WQ = 343.75
-
-
 def test_output_falls_at_the_load_over_one_nanofarad(traces):
     # 0.5 mA out of 1 nF with every switch off is 50 mV in each 100 ns CLK period
     trace = traces["wake_tt"]
@@ -333,11 +443,11 @@ def test_charge_follows_the_current_table(traces):
     # every segment on from the charge's first edge, stepped here by 0.1 ns against the testbench's 0.5 ns
     trace = traces["dropout"]
     charge = [edge for edge in trace.edges if edge.state == "charge"]
-    current = unit_table("sf_cold")
+    table = TABLES["sf_cold"]
     volts, t_ns, predicted = charge[0].vout_mv * 1e-3, charge[0].t_ns, []
     for edge in charge[1:6]:
         while t_ns < edge.t_ns - 1e-9:
-            volts += (current(ARRAY_WQ, volts) - 1100.0) * 1e-6 * 0.1
+            volts += (table.current(controlsim.ARRAY_WQ, volts) - 1100.0) * 1e-6 * 0.1
             t_ns += 0.1
         predicted.append((edge.t_ns, edge.vout_mv, volts * 1e3))
     print(f"charge at sf_cold, 1.1 mA: {[(t, round(v, 2), round(p, 2)) for t, v, p in predicted]} "
@@ -346,27 +456,43 @@ def test_charge_follows_the_current_table(traces):
 
 
 def test_ripple_matches_a_second_model_of_the_quiver_loop(traces):
-    # the locked loop at tt with the code held, as a plain Python model of count, comparator and 1 nF
-    trace = traces["startup_tt_500"]
+    # The locked loop at ff_hot with the code held, as a plain Python model of the comparator, the proportional
+    # segment, the capture flip-flop, the count and 1 nF in 0.1 ns steps. Just after an edge the trace's UP is
+    # the decision fired one edge before, which the capture flip-flop has just taken.
+    trace = traces["startup_ff_hot_500"]
     figure = controlsim.startup(trace, controlsim.ENABLE_NS)
     edges = controlsim.periods_after(trace, figure.judge_ns, RIPPLE_PERIODS)
     assert not controlsim.code_moves(trace, figure.judge_ns, edges[-1].t_ns), "the window holds a fine move"
     first = trace.at(figure.judge_ns)
-    current = unit_table("tt")
-    volts, count, up = first.vout_mv * 1e-3, first.count, first.up
+    table = TABLES["ff_hot"]
+    delay_ticks = round(controlsim.DECISION_DELAY_NS["ff_hot"] * 10)
+    volts, count, captured = first.vout_mv * 1e-3, first.count, first.up
+    up, decided = first.up, volts < 0.6
     low = high = volts
     for _ in range(RIPPLE_PERIODS):
         for tick in range(1000):
-            if tick == 500:
-                decided = volts < 0.6
-            volts += (current(first.code.wq + count / 4, volts) - 500.0) * 1e-6 * 0.1
+            if tick == delay_ticks:
+                up = decided
+            volts += (table.current(first.code.wq + count / 4 + up, volts) - 500.0) * 1e-6 * 0.1
             low, high = min(low, volts), max(high, volts)
-        up = decided
-        count = min(count + 1, 31) if up else max(count - 1, 0)
+        count = min(count + 1, 31) if captured else max(count - 1, 0)
+        captured, decided = up, volts < 0.6
     icarus = controlsim.ripple(trace, figure.judge_ns, RIPPLE_PERIODS)
     second = (high - low) * 1e3
-    print(f"ripple at tt, 0.5 mA: {icarus:.2f} mV in the testbench, {second:.2f} mV in the second model")
+    print(f"ripple at ff_hot, 0.5 mA: {icarus:.2f} mV in the testbench, {second:.2f} mV in the second model")
     assert abs(icarus - second) <= 0.15 * icarus
+
+
+def test_light_load_ripple_matches_the_loop_analysis(traces):
+    # the loop analysis holds the code that puts the count nearest 16, where the run keeps the code it found
+    edges = light_load_window(traces["steady_tt"])
+    code = {edge.code.wq for edge in edges}
+    assert len(code) == 1, "the judged window holds a fine move"
+    icarus = max(edge.vmax_mv for edge in edges) - min(edge.vmin_mv for edge in edges)
+    model = quiverloop.predict("tt", LIGHT_LOAD_UA, code_wq=code.pop(), tables=TABLES)
+    print(f"light load at tt: {icarus:.2f} mV in the testbench, {model.amplitude_mv:.2f} mV peak to peak and "
+          f"{model.period_clk:.1f} CLK periods in the loop analysis")
+    assert 0.5 * model.amplitude_mv <= icarus <= 2 * model.amplitude_mv
 
 
 def test_mapped_controller_gives_the_same_startup(tmp_path, traces):

@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/control/trace"
 VALID = (CASES / "valid.txt").read_text()
 FLAT = dict(load_ua=500.0, array_ua=600.0, en=1, reset_b=1, up=0, count=0, code="731", ctrl_code="731",
-            owner=1, run=1, locked=0, cclk=0, state="track")
+            owner=1, run=1, locked=0, cclk=0, lclk=1, ratio=1, flops=12, state="track")
 
 
 def edited(old, new):
@@ -66,6 +66,8 @@ def test_a_valid_trace_reads_every_field():
     assert (charge.en, charge.reset_b, charge.up, charge.owner, charge.run, charge.locked, charge.cclk) \
         == (1, 1, 1, 1, 1, 0, 0)
     assert charge.state == "charge"
+    assert (charge.lclk, charge.ratio, charge.flops) == (1, 1, 31)
+    assert (trace.at(400).lclk, trace.at(400).ratio, trace.at(100).ratio) == (0, 2, 7)
     last = trace.edges[-1]
     assert (last.load_ua, last.count, last.locked, last.state) == (-2.5, 31, 1, "lock")
 
@@ -94,8 +96,8 @@ def test_a_trace_without_a_final_newline_passes():
     ("", r"is empty"),
     (edited("P wq_um", "Q wq_um"), r":2: unknown line kind 'Q'"),
     (edited("P wq_um 12.70", "P wq_um 12.70 um"), r":2: a P line needs a name and one value"),
-    (edited(" lock\n", "\n"), r":9: an E line needs 17 fields after E, and has 16"),
-    (edited(" lock\n", " lock 1\n"), r":9: an E line needs 17 fields after E, and has 18"),
+    (edited(" lock\n", "\n"), r":9: an E line needs 20 fields after E, and has 19"),
+    (edited(" lock\n", " lock 1\n"), r":9: an E line needs 20 fields after E, and has 21"),
     (edited("END 650", "END 650 ns"), r":10: an END line needs one time"),
     (edited("E 500 598.250", "E 500 5x8.250"), r":8: vout_mv '5x8.250' is not a number"),
     (edited("E 500 598.250 420.500 598.250 500.0", "E 500 598.250 420.500 598.250 nan"),
@@ -103,7 +105,13 @@ def test_a_trace_without_a_final_newline_passes():
     (edited("E 400", "E 4e2"), r":7: t_ns '4e2' is not an integer"),
     (edited("END 650", "END 650.0"), r":10: END time '650.0' is not an integer"),
     (edited("1 1 1 9 f37", "2 1 1 9 f37"), r":7: en '2' is not 0 or 1"),
-    (edited("1 1 0 1 search", "1 1 0 yes search"), r":8: cclk 'yes' is not 0 or 1"),
+    (edited("1 1 0 1 1 2 47 search", "1 1 0 yes 1 2 47 search"), r":8: cclk 'yes' is not 0 or 1"),
+    (edited("1 1 0 1 1 2 47 search", "1 1 0 1 2 2 47 search"), r":8: lclk '2' is not 0 or 1"),
+    (edited(" 1 2 47 search", " 1 0 47 search"), r":8: ratio 0 is outside 1 to 7"),
+    (edited(" 1 2 47 search", " 1 8 47 search"), r":8: ratio 8 is outside 1 to 7"),
+    (edited(" 1 2 47 search", " 1 2.0 47 search"), r":8: ratio '2.0' is not an integer"),
+    (edited(" 1 2 47 search", " 1 2 -1 search"), r":8: flops -1 is negative"),
+    (edited(" 1 2 47 search", " 1 2 x search"), r":8: flops 'x' is not an integer"),
     (edited(" 31 731", " 32 731"), r":9: count 32 is outside 0 to 31"),
     (edited(" 5 f37", " -1 f37"), r":6: count -1 is outside 0 to 31"),
     (edited(" 9 f37", " 9.0 f37"), r":7: count '9.0' is not an integer"),
@@ -120,7 +128,8 @@ def test_a_trace_without_a_final_newline_passes():
     (edited("E 600 601.000 597.800 602.100", "E 600 601.000 602.200 602.100"), r":9: vout_mv 601.0 must lie"),
     (edited("END 650\n", ""), r"has no END line"),
     (edited("END 650", "END 599"), r":10: END 599 comes before the last edge at 600"),
-    (VALID + "E 700 601.000 597.800 602.100 500.0 612.0 1 1 1 31 731 731 1 1 1 0 lock\n", r":11: a line after END"),
+    (VALID + "E 700 601.000 597.800 602.100 500.0 612.0 1 1 1 31 731 731 1 1 1 0 1 1 12 lock\n",
+     r":11: a line after END"),
     (VALID + "\n", r":11: a line after END"),
     ("P corner tt\nEND 100\n", r":2: END comes before any E line"),
     ("P corner tt\n", r"has no END line"),
@@ -149,9 +158,15 @@ def test_the_stimulus_lists_the_header_and_events_in_order():
     text = controlsim.stimulus("tt", 4, 1, 0.0, 12000, [
         (0, "reset_b", 0), (200, "reset_b", 1), (300, "en", 1), (300, "load_ua", 500),
         (1000, "load_wq", 3.5), (5000, "ramp_ua", 600, 2000), (5000, "ramp_wq", 0.25, 100), (9000, "force_on", 1)])
-    assert text == ("corner tt\ncclk_every 4\nseed 1\noffset_mv 0.0\nstop_ns 12000\n"
+    assert text == ("corner tt\ncclk_every 4\nreplica_ns 35\ndone_phase_ns 50\nseed 1\noffset_mv 0.0\nstop_ns 12000\n"
                     "at 0 reset_b 0\nat 200 reset_b 1\nat 300 en 1\nat 300 load_ua 500\nat 1000 load_wq 3.5\n"
                     "at 5000 ramp_ua 600 2000\nat 5000 ramp_wq 0.25 100\nat 9000 force_on 1\nend\n")
+
+
+def test_the_replica_delays_default_to_the_corner_and_pass_just_inside_their_limits():
+    assert "replica_ns 175\ndone_phase_ns 50\n" in controlsim.stimulus("sf_cold", 4, 1, 0.0, 100, [])
+    text = controlsim.stimulus("ss", 4, 1, 0.0, 100, [], replica_ns=1399.5, done_phase_ns=0.25)
+    assert "replica_ns 1399.5\ndone_phase_ns 0.25\n" in text
 
 
 @pytest.mark.parametrize("cclk_every", [0, 2, 15])
@@ -189,6 +204,13 @@ def test_a_stop_one_period_after_the_last_event_passes():
     (dict(events=[(300, "ramp_wq", 4, 0)]), r"ramp_wq at 300 ns: the duration 0 is not a positive multiple"),
     (dict(events=[(300, "load_wq", 4, 100)]), r"load_wq at 300 ns takes no duration"),
     (dict(events=[(300, "en")]), r"is not \(t_ns, kind, value\)"),
+    (dict(replica_ns=0), r"replica_ns 0 is not a number of ns between 0 and 1400"),
+    (dict(replica_ns=1400), r"replica_ns 1400 is not a number of ns between 0 and 1400"),
+    (dict(replica_ns="60"), r"replica_ns '60' is not a number"),
+    (dict(replica_ns=True), r"replica_ns True is not a number"),
+    (dict(done_phase_ns=100), r"done_phase_ns 100 is not a number of ns between 0 and 100"),
+    (dict(done_phase_ns=-0.5), r"done_phase_ns -0.5 is not a number"),
+    (dict(done_phase_ns=float("nan")), r"done_phase_ns nan is not a number"),
 ])
 def test_bad_stimulus_input_fails(arguments, message):
     given = dict(corner="tt", cclk_every=4, seed=1, offset_mv=0.0, stop_ns=1000, events=[(300, "en", 1)])
@@ -214,7 +236,7 @@ module regulator_tb;
     trace_file = $fopen(trace_name, "w");
     $fdisplay(trace_file, "P corner %0s", corner);
     for (t = 100; t <= 300; t = t + 100)
-      $fdisplay(trace_file, "E %0d 600.000 599.500 600.500 500.0 612.0 1 1 0 %0d %0s 731 1 1 0 0 track",
+      $fdisplay(trace_file, "E %0d 600.000 599.500 600.500 500.0 612.0 1 1 0 %0d %0s 731 1 1 0 0 1 1 12 track",
                 t, t / 100, `CASE_CODE);
     if (SAY_ERROR) $display("ERROR vout left the window");
     if (FAIL) $fatal(1, "stopped");
@@ -466,6 +488,44 @@ def test_code_moves_asked_outside_the_trace_fail():
         controlsim.code_moves(trace, 0, 300)
     with pytest.raises(MeasurementError, match="end 100 ns is before start 200 ns"):
         controlsim.code_moves(trace, 200, 100)
+
+
+# fine moves and their moves by 16
+def moves(*rows):
+    return trace_of(*[dict(code=code, count=count, state=state) for code, count, state in rows])
+
+
+def test_a_fine_move_with_its_move_by_16_is_matched():
+    trace = moves(("731", 26, "lock"), ("733", 11, "lock"), ("733", 12, "lock"), ("731", 27, "lock"),
+                  ("731", 26, "lock"))
+    assert controlsim.unmatched_moves(trace, 0, 500) == []
+
+
+def test_moves_by_16_that_stop_at_the_rails_are_matched():
+    trace = moves(("731", 14, "track"), ("733", 0, "track"), ("733", 20, "track"), ("731", 31, "track"))
+    assert controlsim.unmatched_moves(trace, 0, 400) == []
+
+
+@pytest.mark.parametrize("rows, found", [
+    ([("731", 26, "lock"), ("733", 27, "lock")], [(200, 4, 1)]),
+    ([("731", 26, "lock"), ("733", 12, "lock")], [(200, 4, -14)]),
+    ([("733", 12, "lock"), ("731", 30, "lock")], [(200, -4, 18)]),
+    ([("733", 12, "lock"), ("731", 31, "lock")], [(200, -4, 19)]),
+    ([("731", 20, "track"), ("733", 0, "track")], [(200, 4, -20)]),
+    ([("731", 20, "track"), ("737", 4, "track")], [(200, 8, -16)]),
+])
+def test_a_fine_move_without_its_move_by_16_is_found(rows, found):
+    assert controlsim.unmatched_moves(moves(*rows), 0, 200) == found
+
+
+def test_moves_of_a_held_quiver_register_are_not_judged():
+    trace = moves(("731", 16, "fine"), ("733", 16, "fine"), ("731", 16, "back"), ("733", 16, "track"))
+    assert controlsim.unmatched_moves(trace, 0, 400) == []
+
+
+def test_unmatched_moves_asked_outside_the_trace_fail():
+    with pytest.raises(MeasurementError, match="past the last edge"):
+        controlsim.unmatched_moves(moves(("731", 16, "lock")), 0, 200)
 
 
 # start-up

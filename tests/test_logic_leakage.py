@@ -172,6 +172,15 @@ def test_engine_without_the_timer_register_fails():
         fast.timer_cells(module)
 
 
+def test_each_clock_gate_instance_counts_in_the_function_that_holds_it():
+    gated = {"ports": {}, "cells": {"first": cell("clock_gate", {"CLK": 1, "ENABLE": 2}, {"GCLK": 3}),
+                                    "second": cell("\\clock_gate", {"CLK": 1, "ENABLE": 4}, {"GCLK": 5}),
+                                    "flop": cell("lvt_flop", {"CLK": 3, "D": 6, "RESET_B": 7}, {"Q": 6})}}
+    wrapper = {"ports": {}, "cells": {"gate": cell("lvt_clock_gate", {"CLK": 1, "EN": 2}, {"GCLK": 3})}}
+    groups, _, _ = fast.attribute({"modules": {"quiver_register": gated, "clock_gate": wrapper}})
+    assert groups == {"quiver register": Counter({"lvt_clock_gate": 2, "lvt_flop": 1})}
+
+
 def test_unknown_module_fails():
     with pytest.raises(fast.StudyError, match="does not place"):
         fast.module_name("divider")

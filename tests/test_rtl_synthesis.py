@@ -28,7 +28,8 @@ def test_fast_control_maps_to_lvt_cells(tmp_path):
     counts = lvt_cells([RTL / "fast_control.v"], "fast_control", [RTL], [RTL / "clock_gate.v"], tmp_path / "run")
     print(f"\nfast_control, {sum(counts.values())} cells\n{table(counts)}")
     assert disallowed(counts, FAST_ALLOWED) == []
-    assert counts["clock_gate"] == 1
+    # LCLK, CCLK and the gates of the registers that are clocked only when they change
+    assert counts["clock_gate"] == 18
     assert counts["$_DFF_PN0_"] > 0
 
 

@@ -19,9 +19,11 @@ CORNERS = ("tt", "ss", "ff_hot", "sf_cold", "fs_hot")
 
 # trace fields
 FIELDS = ("t_ns", "vout_mv", "vmin_mv", "vmax_mv", "load_ua", "array_ua", "en", "reset_b", "up", "count",
-          "code", "ctrl_code", "owner", "run", "locked", "cclk", "state")
+          "code", "ctrl_code", "owner", "run", "locked", "cclk", "lclk", "ratio", "flops", "state")
 MEASURED = ("vout_mv", "vmin_mv", "vmax_mv", "load_ua", "array_ua")
-BITS = ("en", "reset_b", "up", "owner", "run", "locked", "cclk")
+BITS = ("en", "reset_b", "up", "owner", "run", "locked", "cclk", "lclk")
+# LCLK passes every ratio-th CLK edge
+RATIOS = range(1, 8)
 STATES = ("idle", "charge", "search", "fine", "back", "track", "lock")
 QUIVER_COUNTS = 32
 # segments that each thermometer nibble turns on
@@ -35,6 +37,12 @@ SWITCHES = ("reset_b", "en", "force_on")
 RAMPS = ("ramp_ua", "ramp_wq")
 CCLK_EVERY = range(2, 16)
 SEED_LIMIT = 2**31
+# The hd replica's DONE arrives this far into the period before the pacer's edge.
+DONE_PHASE_NS = 50
+REPLICA_LIMIT_NS = 1400
+# Delay of the lvt count path's replica at each corner, assumed from the plan's sizing (within about 65 ns at
+# tt, ss and ff_hot, LCLK slower at sf_cold) until the count path's own bench gives it.
+REPLICA_NS = {"tt": 35, "ss": 65, "ff_hot": 20, "sf_cold": 175, "fs_hot": 40}
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 INTEGER = re.compile(r"[+-]?\d+")
@@ -55,6 +63,10 @@ class SimulationError(RuntimeError):
 
 
 class MeasurementError(ValueError):
+    pass
+
+
+class UnitTableError(ValueError):
     pass
 
 
@@ -103,6 +115,9 @@ class Edge:
     run: int
     locked: int
     cclk: int
+    lclk: int
+    ratio: int
+    flops: int
     state: str
 
     @property
@@ -168,6 +183,12 @@ def read_edge(values, where):
     fields["count"] = integer(given["count"], "count", where)
     if not 0 <= fields["count"] < QUIVER_COUNTS:
         raise TraceError(f"{where}: count {fields['count']} is outside 0 to {QUIVER_COUNTS - 1}")
+    fields["ratio"] = integer(given["ratio"], "ratio", where)
+    if fields["ratio"] not in RATIOS:
+        raise TraceError(f"{where}: ratio {fields['ratio']} is outside {RATIOS.start} to {RATIOS.stop - 1}")
+    fields["flops"] = integer(given["flops"], "flops", where)
+    if fields["flops"] < 0:
+        raise TraceError(f"{where}: flops {fields['flops']} is negative")
     for name in ("code", "ctrl_code"):
         fields[name] = code(given[name], name, where)
     if given["state"] not in STATES:
@@ -253,9 +274,15 @@ def number_text(value, what):
     raise StimulusError(f"{what} {value!r} is not a finite number")
 
 
-def stimulus(corner, cclk_every, seed, offset_mv, stop_ns, events):
+def stimulus(corner, cclk_every, seed, offset_mv, stop_ns, events, replica_ns=None, done_phase_ns=DONE_PHASE_NS):
+    """The testbench's stimulus file. replica_ns defaults to the corner's REPLICA_NS."""
     if corner not in CORNERS:
         raise StimulusError(f"unknown corner {corner!r}; the corners are {', '.join(CORNERS)}")
+    replica_ns = REPLICA_NS[corner] if replica_ns is None else replica_ns
+    for name, value, limit in (("replica_ns", replica_ns, REPLICA_LIMIT_NS),
+                               ("done_phase_ns", done_phase_ns, CLOCK_PERIOD_NS)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < limit:
+            raise StimulusError(f"{name} {value!r} is not a number of ns between 0 and {limit}, both excluded")
     if not whole(cclk_every) or not (cclk_every == 0 or cclk_every in CCLK_EVERY):
         raise StimulusError(f"cclk_every {cclk_every!r} is neither 0 nor a whole {CCLK_EVERY.start} to "
                             f"{CCLK_EVERY.stop - 1} CLK periods")
@@ -263,7 +290,8 @@ def stimulus(corner, cclk_every, seed, offset_mv, stop_ns, events):
         raise StimulusError(f"seed {seed!r} is not a whole number from 0 to {SEED_LIMIT - 1}")
     if not whole(stop_ns) or stop_ns <= 0:
         raise StimulusError(f"stop_ns {stop_ns!r} is not a positive whole number of ns")
-    lines = [f"corner {corner}", f"cclk_every {cclk_every}", f"seed {seed}",
+    lines = [f"corner {corner}", f"cclk_every {cclk_every}", f"replica_ns {number_text(replica_ns, 'replica_ns')}",
+             f"done_phase_ns {number_text(done_phase_ns, 'done_phase_ns')}", f"seed {seed}",
              f"offset_mv {number_text(offset_mv, 'offset_mv')}", f"stop_ns {stop_ns}"]
     last = 0
     for event in events:
@@ -440,7 +468,37 @@ def code_moves(trace, start, end):
             if start < edge.t_ns <= end and edge.code != previous.code]
 
 
+# states in which the quiver register counts freely
+FREE_STATES = ("track", "lock")
+FINE_WQ = SEGMENT_WQ[2]
+
+
+def unmatched_moves(trace, start, end):
+    """(t_ns, wq change, count change) at each edge after start and by end where the gate register makes a fine
+    move while the quiver register counts freely, and the count does not move by 16 the other way.
+
+    The count takes its own step of one as well, and a move by 16 from below 16 stops at 0, from above 15 at 31.
+    """
+    found = []
+    for t_ns, old_wq, new_wq in code_moves(trace, start, end):
+        before, after = trace.at(t_ns - CLOCK_PERIOD_NS), trace.at(t_ns)
+        if before.state not in FREE_STATES or after.state not in FREE_STATES:
+            continue
+        step, change = new_wq - old_wq, after.count - before.count
+        if step == FINE_WQ:
+            matched = -17 <= change <= -15 or (after.count == 0 and before.count < 17)
+        elif step == -FINE_WQ:
+            matched = 15 <= change <= 17 or (after.count == QUIVER_COUNTS - 1 and before.count > 14)
+        else:
+            matched = False
+        if not matched:
+            found.append((t_ns, step, change))
+    return found
+
+
 # regulator runs
+# comparator delay after the rising CLK edge, ns, from the comparator's delay row in signoff run
+DECISION_DELAY_NS = {"tt": 19.59, "ss": 33.28, "ff_hot": 11.16, "sf_cold": 36.05, "fs_hot": 22.81}
 # CCLK period of the pacer's replica at each corner, in CLK periods
 CCLK_PERIODS = {"tt": 4, "ss": 15, "ff_hot": 8, "sf_cold": 15, "fs_hot": 8}
 # the testbench applies EN 25 ns after the event's edge
@@ -488,3 +546,74 @@ def startup(trace, enable_ns, window=START_WINDOW_MV):
     judge = nth_cclk_after(trace, runs[0], CCLK_AFTER_RUN)
     start = enable_ns + ENABLE_DELAY_NS
     return Startup(runs[0], judge, settle_time(trace, *window, start, judge), start)
+
+
+# unit current tables of the behavioural array
+UNIT_TABLES = "tests/cases/control/unit_currents.vh"
+# 4 coarse of 64 Wq, 4 medium of 16, 4 fine of 4, the quivering bank of 7.75 and the proportional segment
+ARRAY_WQ = 4 * 64 + 4 * 16 + 4 * 4 + 7.75 + 1
+UNIT_HEADER = {"points": re.compile(r"^localparam integer UNIT_POINTS = (\d+);$", re.M),
+               "step_v": re.compile(r"^localparam real UNIT_STEP_V = (\S+);$", re.M),
+               "corners": re.compile(r"^localparam integer UNIT_CORNERS = (\d+);$", re.M)}
+UNIT_ENTRY = re.compile(r"unit_(on|off)\[(\d+)\] = (\S+);")
+
+
+@dataclass(frozen=True)
+class UnitTable:
+    """One corner's current of a switch of width Wq against VOUT, on and off, in uA."""
+    corner: str
+    step_v: float
+    on: tuple
+    off: tuple
+
+    def per_wq(self, on, volts):
+        """Interpolated as the testbench does it: clamped below 0 V, extended past the last point."""
+        table = self.on if on else self.off
+        position = max(volts / self.step_v, 0.0)
+        index = min(int(position), len(table) - 2)
+        share = position - index
+        return table[index] * (1.0 - share) + table[index + 1] * share
+
+    def current(self, on_wq, volts, array_wq=ARRAY_WQ):
+        """The array's current in uA with on_wq of its width on and the rest off."""
+        return on_wq * self.per_wq(True, volts) + (array_wq - on_wq) * self.per_wq(False, volts)
+
+
+def read_unit_tables(path):
+    """corner -> UnitTable from the testbench's include file, or an error for anything it cannot read."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise UnitTableError(f"{path} is missing") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise UnitTableError(f"{path} cannot be read: {error}") from None
+    header = {}
+    for name, pattern in UNIT_HEADER.items():
+        match = pattern.search(text)
+        if match is None:
+            raise UnitTableError(f"{path} gives no {name}")
+        header[name] = match.group(1)
+    points, corners = int(header["points"]), int(header["corners"])
+    if not NUMBER.fullmatch(header["step_v"]) or float(header["step_v"]) <= 0:
+        raise UnitTableError(f"{path}: the step {header['step_v']!r} is not a positive number")
+    if corners != len(CORNERS) or points < 2:
+        raise UnitTableError(f"{path} gives {corners} corners of {points} points, where the model takes "
+                             f"{len(CORNERS)} corners of at least 2")
+    values = {"on": {}, "off": {}}
+    for name, index, value in UNIT_ENTRY.findall(text):
+        if not NUMBER.fullmatch(value):
+            raise UnitTableError(f"{path}: unit_{name}[{index}] = {value!r} is not a number")
+        if int(index) in values[name]:
+            raise UnitTableError(f"{path} gives unit_{name}[{index}] twice")
+        values[name][int(index)] = float(value)
+    for name, found in values.items():
+        missing = sorted(set(range(corners * points)) - set(found))
+        extra = sorted(set(found) - set(range(corners * points)))
+        if missing or extra:
+            raise UnitTableError(f"{path}: unit_{name} lacks {len(missing)} entries and has {len(extra)} past "
+                                 f"the end, the first at {(missing or extra)[0]}")
+    return {corner: UnitTable(corner, float(header["step_v"]),
+                              tuple(values["on"][k * points + i] for i in range(points)),
+                              tuple(values["off"][k * points + i] for i in range(points)))
+            for k, corner in enumerate(CORNERS)}

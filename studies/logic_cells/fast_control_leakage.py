@@ -43,6 +43,9 @@ ALWAYS_ON = ("quiver register", "gate register and owner flip-flop", "capture fl
 # The isolation gates belong at the engine's boundary, so abc may not take them for plain AND and OR gates.
 KEPT_OUT = ("lvt_isolate_low", "lvt_isolate_high")
 COMPARES = ("FINE_UP", "FINE_DOWN", "IN_FLIGHT", "CAN_UP", "CAN_DOWN")
+# Each instance of the clock gate's wrapper module is one lvt_clock_gate of the function that holds it.
+GATE_MODULE = "clock_gate"
+GATE_CELL = "lvt_clock_gate"
 COMPARE_ROW = "of which the gate register's compares"
 CLOCK_GATE = """module clock_gate (input CLK, input ENABLE, output GCLK);
   lvt_clock_gate gate (.CLK(CLK), .EN(ENABLE), .GCLK(GCLK));
@@ -171,13 +174,13 @@ def attribute(design):
     """function -> Counter of cell types, the engine cells that the timer also reads, and the compares."""
     groups, shared, compares = {}, Counter(), Counter()
     for name, module in design["modules"].items():
-        if module.get("attributes", {}).get("blackbox") or name.startswith("lvt_"):
+        if module.get("attributes", {}).get("blackbox") or name.startswith("lvt_") or module_name(name) == GATE_MODULE:
             continue
         function = MODULES[module_name(name)]
         cells = module["cells"]
         timer = timer_cells(module) if function == "engine" else set()
         for cell_name, cell in cells.items():
-            kind = cell["type"]
+            kind = GATE_CELL if cell["type"].lstrip("\\") == GATE_MODULE else cell["type"]
             if kind.startswith("$paramod") or kind.lstrip("\\") in MODULES or kind in MODULES:
                 continue
             if not kind.startswith("lvt_"):

@@ -1,9 +1,9 @@
 `timescale 1ns/1ps
 
 // Behavioural regulator around fast_control and controller: the switch array
-// as per-Wq current tables, 1 nF, an ideal load, the comparator and the replica.
+// as per-Wq current tables, 1 nF, an ideal load, the comparator and the two replicas.
 module regulator_tb;
-  parameter TRIAL = 2;
+  parameter TRIAL = 3;
   parameter FINE_PERIOD = 2;
   parameter STEP_BACK = 1;
 
@@ -12,10 +12,16 @@ module regulator_tb;
   localparam real VREF = 0.6;
   localparam real STEP_NS = 0.5;
   localparam real C_OUT_NF = 1.0;
-  localparam real ARRAY_WQ = 343.75;
+  localparam real ARRAY_WQ = 344.75;
   localparam integer MAX_EVENTS = 64;
   localparam integer KIND_RESET_B = 0, KIND_EN = 1, KIND_LOAD_UA = 2, KIND_LOAD_WQ = 3,
                      KIND_RAMP_UA = 4, KIND_RAMP_WQ = 5, KIND_FORCE_ON = 6;
+
+  // flip-flops on each clock net of fast_control, from its register declarations
+  localparam integer FLOPS_CLK = 9, FLOPS_LCLK = 2, FLOPS_COUNT_BIT = 1, FLOPS_LAUNCH_BIT = 1,
+                     FLOPS_START = 1, FLOPS_MONITOR = 5, FLOPS_RATIO = 3, FLOPS_GATES = 13, FLOPS_HELD = 2,
+                     FLOPS_ENGINE = 19, FLOPS_TIMER = 3, FLOPS_REVERSAL = 1,
+                     FLOPS_CCLK = 5;
 
   // comparator delay per corner, ns, from the comparator's delay row in signoff run
   real decision_delay [0:4];
@@ -31,7 +37,7 @@ module regulator_tb;
   reg [8*64:1] stimulus_file, trace_file;
   reg [8*16:1] word, corner_name, kind_name;
   integer      corner, cclk_every, seed, stop_ns;
-  real         offset_mv;
+  real         offset_mv, replica_ns, done_phase_ns;
   integer      event_count;
   integer      event_time [0:MAX_EVENTS-1];
   integer      event_kind [0:MAX_EVENTS-1];
@@ -48,15 +54,17 @@ module regulator_tb;
   reg         EN = 1'b0;
   reg         UP = 1'b0;
   reg         force_on = 1'b0;
-  wire        DONE, CCLK, RUN, LOCKED, UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q, RUN_Q;
+  reg         REPLICA_END = 1'b0;
+  wire        DONE, LCLK, CCLK, RUN, LOCKED, UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q, RUN_Q, SEG_P, REPLICA_START;
   wire [3:0]  SEG_C, SEG_M, SEG_F;
   wire [4:0]  SEG_Q;
   wire [11:0] CODE, ctrl_code;
 
   fast_control #(.TRIAL(TRIAL), .FINE_PERIOD(FINE_PERIOD), .STEP_BACK(STEP_BACK)) dut (
     .CLK(CLK), .RESET_B(RESET_B), .EN(EN), .UP(UP), .DONE(DONE), .RUN(RUN),
-    .CTRL_CODE(ctrl_code), .SEG_C(SEG_C), .SEG_M(SEG_M), .SEG_F(SEG_F), .SEG_Q(SEG_Q),
-    .CODE(CODE), .CCLK(CCLK), .UP_Q(UP_Q), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q),
+    .CTRL_CODE(ctrl_code), .REPLICA_END(REPLICA_END), .SEG_C(SEG_C), .SEG_M(SEG_M), .SEG_F(SEG_F),
+    .SEG_Q(SEG_Q), .SEG_P(SEG_P), .CODE(CODE), .LCLK(LCLK), .CCLK(CCLK), .REPLICA_START(REPLICA_START),
+    .UP_Q(UP_Q), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q),
     .LOCKED_Q(LOCKED_Q), .RUN_Q(RUN_Q), .LOCKED(LOCKED)
   );
 
@@ -78,11 +86,13 @@ module regulator_tb;
     end
     status = $fscanf(fd, "corner %s\n", corner_name);
     status = status + $fscanf(fd, "cclk_every %d\n", cclk_every);
+    status = status + $fscanf(fd, "replica_ns %f\n", replica_ns);
+    status = status + $fscanf(fd, "done_phase_ns %f\n", done_phase_ns);
     status = status + $fscanf(fd, "seed %d\n", seed);
     status = status + $fscanf(fd, "offset_mv %f\n", offset_mv);
     status = status + $fscanf(fd, "stop_ns %d\n", stop_ns);
-    if (status != 5) begin
-      $display("ERROR the stimulus header does not read as corner, cclk_every, seed, offset_mv, stop_ns");
+    if (status != 7) begin
+      $display("ERROR the stimulus header does not read as corner, cclk_every, replica_ns, done_phase_ns, seed, offset_mv, stop_ns");
       $finish;
     end
     case (corner_name)
@@ -98,6 +108,11 @@ module regulator_tb;
     endcase
     if (cclk_every != 0 && (cclk_every < 2 || cclk_every > 15)) begin
       $display("ERROR cclk_every %0d is neither 0 nor 2 to 15", cclk_every);
+      $finish;
+    end
+    if (replica_ns <= 0.0 || replica_ns >= 1400.0 || done_phase_ns <= 0.0 || done_phase_ns >= 100.0) begin
+      $display("ERROR replica_ns %f is not within 0 to 1400 ns or done_phase_ns %f not within one period",
+               replica_ns, done_phase_ns);
       $finish;
     end
     event_count = 0;
@@ -146,22 +161,50 @@ module regulator_tb;
   // clock: rising edges at multiples of 100 ns
   always #50 CLK = ~CLK;
 
-  // comparator, deciding on the falling edge
+  // comparator, firing on the rising edge and holding its decision to the next one
   reg decision;
-  always @(negedge CLK) begin
+  always @(posedge CLK) begin
     decision = vout < VREF + offset_mv * 1e-3;
     UP <= #(decision_delay[corner]) decision;
   end
 
-  // replica: a transition launched on each CCLK edge arrives after the drawn delay
+  // hd replica: a transition launched on each CCLK edge arrives done_phase_ns
+  // into the period before the drawn edge
   reg     launch = 1'b0, arrival = 1'b0;
   integer periods;
   assign DONE = launch == arrival;
   always @(posedge CCLK) begin
     periods = cclk_every != 0 ? cclk_every : 4 + ({$random(seed)} % 12);
     launch <= ~launch;
-    arrival <= #((periods - 1.5) * 100.0) ~launch;
+    arrival <= #((periods - 2) * 100.0 + done_phase_ns) ~launch;
   end
+
+  // lvt replica of the count path
+  always @(REPLICA_START)
+    REPLICA_END <= #(replica_ns) REPLICA_START;
+
+  // no pulse of LCLK or CCLK shorter than half a CLK period
+  realtime lclk_rise = 0.0, lclk_fall = 0.0, cclk_rise = 0.0, cclk_fall = 0.0;
+  always @(LCLK)
+    if (RESET_B) begin
+      if (LCLK ? $realtime - lclk_fall < 49.999 : $realtime - lclk_rise < 49.999)
+        $display("ERROR at %0.3f ns LCLK %0s after a %0s phase of %0.3f ns", $realtime, LCLK ? "rises" : "falls",
+                 LCLK ? "low" : "high", $realtime - (LCLK ? lclk_fall : lclk_rise));
+      if (LCLK)
+        lclk_rise = $realtime;
+      else
+        lclk_fall = $realtime;
+    end
+  always @(CCLK)
+    if (RESET_B) begin
+      if (CCLK ? $realtime - cclk_fall < 49.999 : $realtime - cclk_rise < 49.999)
+        $display("ERROR at %0.3f ns CCLK %0s after a %0s phase of %0.3f ns", $realtime, CCLK ? "rises" : "falls",
+                 CCLK ? "low" : "high", $realtime - (CCLK ? cclk_fall : cclk_rise));
+      if (CCLK)
+        cclk_rise = $realtime;
+      else
+        cclk_fall = $realtime;
+    end
 
   // switch array, 1 nF and load
   real    on_wq, off_wq, current;
@@ -192,9 +235,10 @@ module regulator_tb;
   function real segments_on;
     input [3:0] c, m, f;
     input [4:0] q;
+    input       p;
     integer k;
     begin
-      segments_on = 0.0;
+      segments_on = p;
       for (k = 0; k < 4; k = k + 1)
         segments_on = segments_on + 64.0 * c[k] + 16.0 * m[k] + 4.0 * f[k];
       for (k = 0; k < 5; k = k + 1)
@@ -205,7 +249,7 @@ module regulator_tb;
   function real array_current;
     input real v;
     begin
-      on_wq = force_on ? ARRAY_WQ : segments_on(SEG_C, SEG_M, SEG_F, SEG_Q);
+      on_wq = force_on ? ARRAY_WQ : segments_on(SEG_C, SEG_M, SEG_F, SEG_Q, SEG_P);
       off_wq = ARRAY_WQ - on_wq;
       array_current = on_wq * per_wq(corner, 1'b1, v) + off_wq * per_wq(corner, 1'b0, v);
     end
@@ -263,7 +307,9 @@ module regulator_tb;
   reg        engine_owned;
   always @(posedge CLK) begin
     engine_owned = !dut.gates.OWNER;
-    if (engine_owned)
+    if (!dut.lclk_flag)
+      expected_code = CODE;
+    else if (engine_owned)
       expected_code = dut.engine.LOAD ? dut.engine.LOAD_CODE
                     : dut.engine.MOVE_UP && dut.gates.CAN_UP ? dut.gates.up_code
                     : dut.engine.MOVE_DOWN && dut.gates.CAN_DOWN ? dut.gates.down_code : CODE;
@@ -277,7 +323,9 @@ module regulator_tb;
 
   // reset clears every register
   always @(posedge CLK)
-    if (!RESET_B && {dut.en_q, dut.pacer.done_q, dut.pacer.since, dut.count, CODE, dut.gates.OWNER,
+    if (!RESET_B && {dut.en_q, dut.pacer.divider, dut.pacer.skip, dut.pacer.PASS, dut.pacer.since,
+                     dut.pacer.launches, REPLICA_START, dut.pacer.end_first, dut.pacer.end_second,
+                     dut.pacer.elapsed, dut.pacer.ratio_code, dut.quiver.UP_L, dut.count, CODE, dut.gates.OWNER,
                      dut.capture.carry_held, dut.capture.borrow_held, UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q,
                      RUN_Q, dut.engine.state, dut.engine.timer, dut.engine.bank, dut.engine.level,
                      dut.engine.run_up, dut.engine.moved, dut.engine.run_length, dut.engine.retained,
@@ -287,6 +335,22 @@ module regulator_tb;
 `endif
                      } !== 0)
       $display("ERROR at %0d ns a register is not clear with RESET_B low", $rtoi($realtime));
+
+  // flip-flops whose clock pulses on this CLK edge
+  integer flops, k;
+  always @(posedge CLK) begin
+    #0.05;
+    flops = FLOPS_CLK + (LCLK ? FLOPS_LCLK : 0) + (dut.engine.engine_clock ? FLOPS_ENGINE : 0)
+          + (dut.engine.timer_clock ? FLOPS_TIMER : 0) + (dut.engine.reversal_clock ? FLOPS_REVERSAL : 0)
+          + (dut.gates.gates_clock ? FLOPS_GATES : 0)
+          + (dut.capture.held_clock ? FLOPS_HELD : 0) + (CCLK ? FLOPS_CCLK : 0)
+          + (dut.pacer.launch_clock_start ? FLOPS_START : 0) + (dut.pacer.monitor_clock ? FLOPS_MONITOR : 0)
+          + (dut.pacer.ratio_clock ? FLOPS_RATIO : 0);
+    for (k = 1; k < 5; k = k + 1)
+      flops = flops + (dut.quiver.bit_clock[k] ? FLOPS_COUNT_BIT : 0);
+    for (k = 0; k < 4; k = k + 1)
+      flops = flops + (dut.pacer.launch_clock[k] ? FLOPS_LAUNCH_BIT : 0);
+  end
 
   // trace, one line per rising CLK edge
   reg [8*6:1] state_name;
@@ -302,6 +366,8 @@ module regulator_tb;
     $fdisplay(tf, "P wq_um %.3f", UNIT_WQ_UM);
     $fdisplay(tf, "P l_um %.3f", UNIT_L_UM);
     $fdisplay(tf, "P cclk_every %0d", cclk_every);
+    $fdisplay(tf, "P replica_ns %.3f", replica_ns);
+    $fdisplay(tf, "P done_phase_ns %.3f", done_phase_ns);
     $fdisplay(tf, "P seed %0d", seed);
     $fdisplay(tf, "P offset_mv %.3f", offset_mv);
     $fdisplay(tf, "P trial %0d", TRIAL);
@@ -323,10 +389,10 @@ module regulator_tb;
       3'd6: state_name = "lock";
       default: state_name = "x";
     endcase
-    $fdisplay(tf, "E %0d %.3f %.3f %.3f %.2f %.2f %0d %0d %0d %0d %03h %03h %0d %0d %0d %0d %0s",
+    $fdisplay(tf, "E %0d %.3f %.3f %.3f %.2f %.2f %0d %0d %0d %0d %03h %03h %0d %0d %0d %0d %0d %0d %0d %0s",
               $rtoi($realtime - 0.1), vout * 1e3, vmin * 1e3, vmax * 1e3, period_load,
               array_current(VREF), EN, RESET_B, UP, dut.count, CODE, ctrl_code,
-              dut.gates.OWNER, RUN, LOCKED, CCLK, state_name);
+              dut.gates.OWNER, RUN, LOCKED, CCLK, LCLK, dut.ratio, flops, state_name);
     vmin = vout;
     vmax = vout;
     if ($realtime >= stop_ns) begin

@@ -5,34 +5,34 @@
 
 | Function | Domain | Cells | Flip-flops | Mean leakage (nA) | Worst-state leakage (nA) |
 |---|---|---|---|---|---|
-| quiver register | always-on | 108 | 5 | 119.1 | 217.6 |
-| gate register and owner flip-flop | always-on | 476 | 13 | 482.4 | 916.9 |
-| of which the gate register's compares | always-on | 179 | 0 | 159.7 | 316.7 |
-| capture flip-flops | always-on | 13 | 7 | 43.4 | 68.3 |
-| pacer's gating | always-on | 25 | 4 | 44.5 | 75.7 |
-| saturation timer | always-on | 29 | 4 | 43.9 | 75.6 |
-| enable flip-flop and segment outputs | always-on | 38 | 1 | 39.7 | 65.8 |
+| quiver register | always-on | 135 | 6 | 165.6 | 288.1 |
+| gate register and owner flip-flop | always-on | 479 | 13 | 490.8 | 913.7 |
+| of which the gate register's compares | always-on | 174 | 0 | 156.0 | 308.9 |
+| capture flip-flops | always-on | 26 | 7 | 59.2 | 94.7 |
+| pacer's gating | always-on | 168 | 21 | 282.7 | 481.4 |
+| saturation timer | always-on | 27 | 3 | 42.0 | 73.4 |
+| enable flip-flop and segment outputs | always-on | 40 | 1 | 41.6 | 68.9 |
 | footer's control | always-on | 0 | 0 | 0.0 | 0.0 |
-| engine | engine | 607 | 23 | 641.5 | 1226.5 |
-| all of the always-on part | always-on | 689 | | 772.9 | 1419.8 |
-| all of the engine part | engine | 607 | | 641.5 | 1226.5 |
+| engine | engine | 607 | 20 | 636.0 | 1221.4 |
+| all of the always-on part | always-on | 875 | | 1081.9 | 1920.2 |
+| all of the engine part | engine | 607 | | 636.0 | 1221.4 |
 
-The always-on part leaks 773 nA with every cell in its mean state and 1420 nA with every cell in its worst state, against 700 nA in the plan. The timer also reads 76 engine cells that feed the engine as well (97.0 nA mean, 192.7 nA worst), which are counted in the engine. The compares are the cells that drive FINE_UP, FINE_DOWN, IN_FLIGHT, CAN_UP, CAN_DOWN and the cells that feed only them, and they are counted once, in the gate register's row. The mapping keeps the isolation gates out, since they belong at the engine's boundary, which the RTL does not draw yet.
+The always-on part leaks 1082 nA with every cell in its mean state and 1920 nA with every cell in its worst state, against 700 nA in the plan. The timer also reads 79 engine cells that feed the engine as well (86.2 nA mean, 173.6 nA worst), which are counted in the engine. The compares are the cells that drive FINE_UP, FINE_DOWN, IN_FLIGHT, CAN_UP, CAN_DOWN and the cells that feed only them, and they are counted once, in the gate register's row. The mapping keeps the isolation gates out, since they belong at the engine's boundary, which the RTL does not draw yet.
 
-Flattened, fast_control maps to 1159 cells that leak 1297 nA in their mean states and 2382 nA in their worst, against 1296 cells with the hierarchy kept, since Yosys cannot share or simplify logic across the module boundaries there.
+Flattened, fast_control maps to 1362 cells that leak 1615 nA in their mean states and 2898 nA in their worst, against 1482 cells with the hierarchy kept, since Yosys cannot share or simplify logic across the module boundaries there.
 
 ## Cells by function
 
 | Function | lvt_clock_gate | lvt_flop | lvt_inverter_1 | lvt_nand2 | lvt_nor2 |
 |---|---|---|---|---|---|
-| quiver register | 0 | 5 | 22 | 10 | 71 |
-| gate register and owner flip-flop | 0 | 13 | 100 | 57 | 306 |
-| capture flip-flops | 0 | 7 | 0 | 0 | 6 |
-| pacer's gating | 1 | 4 | 6 | 2 | 12 |
-| saturation timer | 0 | 4 | 6 | 2 | 17 |
-| enable flip-flop and segment outputs | 0 | 1 | 2 | 0 | 35 |
+| quiver register | 4 | 6 | 27 | 8 | 90 |
+| gate register and owner flip-flop | 1 | 13 | 99 | 48 | 318 |
+| capture flip-flops | 1 | 7 | 5 | 0 | 13 |
+| pacer's gating | 9 | 21 | 39 | 13 | 86 |
+| saturation timer | 1 | 3 | 4 | 3 | 16 |
+| enable flip-flop and segment outputs | 0 | 1 | 2 | 0 | 37 |
 | footer's control | 0 | 0 | 0 | 0 | 0 |
-| engine | 0 | 23 | 137 | 81 | 366 |
+| engine | 2 | 20 | 140 | 83 | 362 |
 
 ## Figures per cell
 
