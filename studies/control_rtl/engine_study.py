@@ -20,7 +20,7 @@ from yanlay import controlsim  # noqa: E402
 
 RUNS = ROOT / "build/studies/control_rtl/engine"
 LOADS_UA = (500, 1000)
-TRIALS = (1, 2, 3)
+TRIALS = (2, 3, 4)
 FINE_PERIODS = (1, 2, 3)
 STEP_BACKS = {0: "none", 1: "half", 2: "whole"}
 STOP_NS = 30000
