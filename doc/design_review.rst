@@ -1,7 +1,7 @@
 Design review
 =============
 
-This page lists the cases that the reviews of the plan for the near-threshold digital LDO found, what the plan does about each one, and which test or run covers it. The comparator and the switch array are built, and the control RTL runs in Icarus Verilog against a behavioural regulator (tests/test_control.py, described in the control logic datasheet). The other parts are still to come, so some covering runs belong to them.
+This page lists the cases that the reviews of the plan for the near-threshold digital LDO found, what the plan does about each one, and which test or run covers it. The comparator, the switch array and the first lvt cells are built, and the control RTL runs in Icarus Verilog against a behavioural regulator (tests/test_control.py, described in the control logic datasheet). The other parts are still to come, so some covering runs belong to them.
 
 First review
 ------------
@@ -31,17 +31,17 @@ The sections named in the table are sections of the plan.
      - At ff_hot in steady state, one CCLK of decision latency gave runs of equal decisions long enough to fire the four-cycle rule, which cleared the finer banks and collapsed VOUT.
      - high
      - Quivering ends only on CARRY or BORROW of a saturated quiver register, finer registers clear only when coarse moves, and the comparator fires on the falling CLK edge (sections Controller, Quiver register and Comparator).
-     - ``test_steady_ripple_at_half_a_milliamp`` and ``test_search_bias_at_ss_locks_once`` in tests/test_control.py: no re-acquisition over 40 us at ss and 10.3 mV of ripple at ff_hot. The ripple row at ff_hot belongs to the regulator top.
+     - ``test_steady_ripple`` and ``test_search_bias_at_ss_locks_once`` in tests/test_control.py: no re-acquisition over 40 us at ss and 3.75 mV of ripple at ff_hot with 0.5 mA. The ripple row at ff_hot belongs to the regulator top.
    * - 4
      - Start-up at tt took about 20 CCLK cycles of 300 to 400 ns, which is 6 to 8 us, and ss took about 30 us.
      - high
      - Start-up is budgeted at about 12 CCLK cycles. ss is an expected miss, with a binary code search and then an lvt acquisition path as the attempts (section Controller).
-     - ``test_startup_settles_within_five_microseconds`` in tests/test_control.py gives 1.50, 3.36 and 3.18 us at tt, ss and ff_hot with 0.5 mA, with the acquisition engine of plan version 3 in place of a search at CCLK. The startup deck at these corners belongs to the regulator top, which is not built yet.
+     - ``test_startup_settles_within_five_microseconds`` in tests/test_control.py gives 4.30, 4.74 and 4.16 us at tt, ss and ff_hot with 0.5 mA, with the acquisition engine of plan version 3 in place of a search at CCLK and the LCLK pipeline of plan version 5. The startup deck at these corners belongs to the regulator top, which is not built yet.
    * - 5
      - At ss one quivering step held for a 1.5 us CCLK period moved VOUT by 13.8 mV, so the limit cycle broke the 20 mV ripple row.
      - high
      - The quivering bank moves every CLK period from an lvt quiver register, about 0.9 mV a step at ss (section Quiver register).
-     - ``test_steady_ripple_at_half_a_milliamp`` in tests/test_control.py gives 2.36 mV at ss with quarter-Wq steps on CLK. The quiver register's transistor-level bench and the ripple row at ss belong to parts that are not built yet.
+     - ``test_steady_ripple`` in tests/test_control.py gives 0.85 mV at ss and 0.5 mA with quarter-Wq steps on LCLK and the proportional segment. The quiver register's transistor-level bench and the ripple row at ss belong to parts that are not built yet.
    * - 6
      - At fs_hot and 0.1 mA the array leaked 105 to 113 uA at L = 0.35 um, more than the load, so VOUT floated above the window.
      - medium
@@ -51,7 +51,7 @@ The sections named in the table are sections of the plan.
      - With no divider VOUT settles at VREF plus the offset, and a die at the edge of the ±15 mV band sits outside the ±12 mV start-up window.
      - medium
      - The comparator is sized for a mean offset below 2 mV and a sigma of 2.5 mV or less, and the offset rows stay as locked (section Comparator).
-     - The ``offset`` bench of the ``comparator`` cell, with rows comparator_offset and comparator_offset_band over 30 Monte Carlo samples at tt. In ``signoff run signoff/ldo.toml`` on the extracted layout of the redrawn cell the mean is 0.15 mV and the sigma 3.31 mV, so mean ± 3 sigma spans -9.77 to 10.07 mV. That leaves 1.9 mV of the ±12 mV start-up window, less than half the limit cycle of the plan's behavioural run at ff_hot and fs_hot (9.6 and 11.2 mV peak to peak). Both rows are met, and so is the 2 mV mean target, but the 2.5 mV sigma target is not, and that miss is listed in signoff/pending. The start-up run on the worst-offset sample belongs to the regulator top, which is not built yet.
+     - The ``offset`` bench of the ``comparator`` cell, with rows comparator_offset and comparator_offset_band over 30 Monte Carlo samples at tt. In ``signoff run signoff/ldo.toml`` on the extracted layout of the redrawn cell the mean is 0.15 mV and the sigma 3.31 mV, so mean ± 3 sigma spans -9.77 to 10.07 mV. That leaves 1.9 mV of the ±12 mV start-up window, about half the 3.75 and 3.79 mV peak to peak of the behavioural regulator at ff_hot and fs_hot with 0.5 mA. ``test_startup_with_an_offset_at_the_band_edge`` starts up with offsets of +10 and -10 mV at every corner, and six of the ten runs miss 5 us (listed in signoff/pending). Both rows are met, and so is the 2 mV mean target, but the 2.5 mV sigma target is not, and that miss is listed in signoff/pending. The start-up run on the worst-offset sample belongs to the regulator top, which is not built yet.
    * - 8
      - A 60 us regulation transient at ss costs 42 to 75 minutes on one thread, past the run limit and the CI budget.
      - high
@@ -76,7 +76,7 @@ A second reading of the plan raised six more cases. None of the parts involved i
      - The hd controller samples the decision, CARRY and BORROW, which can change 50 ns before a CCLK edge. At ss its input paths are slower than that, so bits of one register can act on different decisions and the quiver register can recentre while fine stays put.
      - Yes. The plan's timing table gives 200 ns for mux2_1 into dfxtp_1 against 170 ns for a bare dfxtp_1 chain at tt, so one mux is about 30 ns. Scaled by the fivefold step to ss it is about 150 ns, three times the window. The replica covers only register-to-register paths.
      - Capture the decision, CARRY and BORROW in lvt flip-flops on the CLK edge at which the replica reports done and hold them until the CCLK edge that uses them. The replica also covers the path from these flip-flops into the controller, and the quiver register recentres from the same captured CARRY or BORROW.
-     - rtl/fast_control.v captures UP, CARRY, BORROW, LOCKED and RUN in lvt flip-flops on CCLK, holds each CARRY and BORROW raised on CLK until the next CCLK edge, and recentres the quiver register on the fine move that the gate register takes. ``test_one_quiver_saturation_gives_one_fine_move`` at tt and ss and ``test_startup_with_a_drawn_cclk_period`` in tests/test_control.py. The replica, which must cover the path from these flip-flops, is not built yet.
+     - rtl/fast_control.v captures UP, CARRY, BORROW, LOCKED and RUN in lvt flip-flops on CCLK, holds each CARRY and BORROW raised on LCLK until the next CCLK edge, and recentres the quiver register on the fine move that the gate register takes. ``test_one_quiver_saturation_gives_one_fine_move`` at tt and ss and ``test_startup_with_a_drawn_cclk_period`` in tests/test_control.py. The replica, which must cover the path from these flip-flops, is not built yet.
    * - 2
      - At a coarse boundary a small load drop sends a borrow through empty fine and medium banks into coarse. Rule 3 refills the finer banks but rule 4 clears them because coarse moved, so nearly all the current goes at once.
      - Yes. At ss a 580 uA load held by one coarse segment (576 uA) and one quivering segment falls to 560 uA. After the borrow at most 36 uA is left, so VOUT falls at (560 − 36) uA / 1 nF = 0.52 V/us for the 1.5 us to the next CCLK edge. Our DC runs put the ss coarse segment nearer 900 uA, which moves the boundary but not the outcome.
@@ -91,7 +91,7 @@ A second reading of the plan raised six more cases. None of the parts involved i
      - None of the planned start-up remedies reaches 5 us at ss, because only three CCLK edges fit and the lvt acquisition stops at a code that the charging of 1 nF sets, not the load.
      - Yes. A binary search needs three steps for each five-level bank, six for coarse and medium. A behavioural run of the acquisition at ss from 0 V with 0.5 mA reaches its first high decision at 350 ns with all four coarse segments on, and one segment off leaves 1.73 mA against 0.5 mA.
      - Start up with an lvt search of all three controller banks at the CLK rate, driven through lvt gate drivers, that steps both ways and hands over to the hd controller only once VOUT holds inside the window.
-     - The acquisition engine of rtl/fast_control.v. ``test_startup_settles_within_five_microseconds`` in tests/test_control.py gives 3.36 us at ss with 0.5 mA and 2.01 us with 1 mA.
+     - The acquisition engine of rtl/fast_control.v. ``test_startup_settles_within_five_microseconds`` in tests/test_control.py gives 4.74 us at ss with 0.5 mA and 3.68 us with 1 mA.
    * - 5
      - The startup deck stops at 6 us, too soon to show that VOUT stays in the window at ss, where a later CCLK edge can still move it out.
      - Yes. The plan budgets 12 CCLK periods, 18 us at ss, so the deck ends before tuning does. At tt it leaves only about three to six CCLK periods after the 4 to 5 us budget.
@@ -119,15 +119,15 @@ One reviewer worked through the limits, errors and mode changes of plan version 
    * - 1
      - At ss and 0.5 mA each search trial started where the last one left VOUT, so the search kept a code far off the load, the quiver register saturated and the saturation timer re-acquired the same code every 5 us.
      - The engine runs its own fine loop after the search, steps back half a run on the reversal, and raises LOCKED only after the count has stayed between 6 and 25 for 16 periods.
-     - ``test_search_bias_at_ss_locks_once``: LOCKED rises once over 40 us. ``test_startup_settles_within_five_microseconds``: 3.36 us at ss with 0.5 mA and 2.01 us with 1 mA. The engine study puts ss at 5.68 us without the step back.
+     - ``test_search_bias_at_ss_locks_once``: LOCKED rises once over 40 us. ``test_startup_settles_within_five_microseconds``: 4.74 us at ss with 0.5 mA and 3.68 us with 1 mA. The engine study puts the slowest start-up at 8.48 us without the step back.
    * - 2
      - At sf_cold from 0.75 to 1 mA the charge step never ended, and in dropout the timer returned the block to the same charge step.
      - The charge ends on the first high decision or after 16 periods, and a full code with the count at 31 never re-acquires.
      - ``test_dropout_turns_every_segment_on`` at sf_cold with 1.1 mA: every segment on, one lock, and VOUT equal to its value with the array forced on.
    * - 3
      - At ss a 0.1 mA load step fired the 16-period timer before the first fine move could reach the gates, and the controller's loads of the old code landed inside the engine's trials.
-     - The timer runs on CLK, counts four CCLK periods with no move pending, and re-acquires from the present code. An owner flip-flop gives the gate register to one side at a time.
-     - ``test_load_step_returns_to_the_window`` at ss and ff_hot, with the testbench failing any run in which the gate register takes a code that its owner did not ask for. At ss the engine re-acquires after both steps and VOUT is back in the 3 % window after 8.02 and 11.27 us. At ff_hot the step back to 0.1 mA does not return for good, because of the quiver register's limit cycle at that load, and that case is a listed miss.
+     - The timer runs on LCLK, counts four CCLK periods with no move pending, and re-acquires from the present code. An owner flip-flop gives the gate register to one side at a time.
+     - ``test_load_step_returns_to_the_window`` at every corner, with the testbench failing any run in which the gate register takes a code that its owner did not ask for. At ss the engine re-acquires after both steps and VOUT is back in the 3 % window after 9.76 and 11.12 us. At ff_hot the step back to 0.1 mA, a listed miss before the proportional segment, now returns after 3.37 us. At sf_cold it does not return within 30 us, and that case is a listed miss with three recorded attempts in the control logic datasheet, section Light-load step.
    * - 4
      - At tt the 1 mA deck started from the 0.5 mA code and VOUT stayed 60 mV low for the first 5 us.
      - Every steady-state deck starts from a state settled at its own load and checks that the quiver count starts between 6 and 25.
@@ -135,7 +135,75 @@ One reviewer worked through the limits, errors and mode changes of plan version 
    * - 5
      - At ff_hot and 0.1 mA the code was empty, underflow carried register by register to 3.8 mA, and in dropout overflow dropped the array from 344 to 88 Wq.
      - The 12-bit code saturates at empty and at full with no move and no move by 16, and the move by 16 follows the code that the gate register takes.
-     - ``test_empty_code_makes_no_move_past_empty`` at ff_hot and fs_hot with 0.1 mA: the code stays empty, the count never jumps, and VOUT averages 600.8 and 601.5 mV. ``test_dropout_turns_every_segment_on`` for the full code.
+     - ``test_empty_code_makes_no_move_past_empty`` at ff_hot and fs_hot with 0.1 mA: the code stays empty, the count never jumps, and VOUT averages 599.9 and 600.2 mV. ``test_dropout_turns_every_segment_on`` for the full code.
+
+Review of plan version 4
+------------------------
+
+One reviewer worked through the parts that plan version 4 changed, the leakage at ff_hot, the footer and the comparator, and the plan was changed for each of the five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - 1
+     - At sf_cold a flip-flop with 1 um PMOS needs 35 ns of clock-to-Q, so UP cannot pass a mux and a flip-flop in the 50 ns after the comparator fires, and shorter PMOS leak too much at ff_hot.
+     - A proportional segment of one Wq follows UP with no logic, the count takes UP through a capture flip-flop and moves one period later, and count plus and minus one are computed during the period.
+     - rtl/fast_control.v and the loop analysis in the control logic datasheet, section Quiver loop. ``test_light_load_stays_in_the_window`` holds 0.1 mA inside the 3 % window at every corner, 8.31 mV peak to peak at worst at ff_hot. The lvt cells' timing and leakage rows are listed in signoff/pending, and the fast_control bench at sf_cold belongs to the lvt layout, which is not built yet.
+   * - 2
+     - At ss CCLK passes one CLK high phase of 50 ns, and the hd flip-flop needs about 500 ns of clock pulse there, so the controller never loads the code.
+     - A second replica of the hd flip-flop's shortest working pulse times CCLK's high phase.
+     - The pacer's hd replicas and their minimum-pulse runs at every corner belong to the pacer (yanlay:todo:pacer in signoff/pending). The RTL's CCLK is one CLK high phase until then.
+   * - 3
+     - At ff_hot the kit's tap cell ties its ground rail to the substrate, so in the engine's rows the virtual ground is shorted to VSS and the footer does nothing.
+     - The engine's rows share no ground rail with the always-on rows, and their taps tie the substrate to the true VSS.
+     - The lvt tap cell, whose ties ``make check-tap`` checks in Magic's extraction (logic cell datasheet). LVS of fast_control with the virtual ground apart from VSS belongs to the engine's footer (yanlay:todo:engine_footer).
+   * - 4
+     - At ss a step from 0.5 to 1 mA fires the saturation timer, and the owner flip-flop hands the gate register to an engine still in reset, which writes an empty code. At wake-up the charge overwrites the retained code.
+     - The engine takes the gate register only after power-up, reset release and a copy of the present code, and the charge turns segments on through a driver override.
+     - The engine's power domain, with re-acquisition and wake-up tests that hold the engine's outputs at X while it is off, is not built yet. ``test_wake_up_keeps_the_codes`` keeps both codes at every corner with the engine always powered.
+   * - 5
+     - At ff_hot five long-PMOS flip-flops with a clock buffer draw 1.52 uA at 10 MHz, and the pacer's divider sees every CLK edge, so the always-on logic overruns its dynamic budget by about 2 uA.
+     - Only the capture flip-flop, the quiver register and the pacer's divider are clocked on every edge, and the rest sits behind clock gates.
+     - rtl/fast_control.v gates every register but UP_L, the count's bit 0, the launch counter's bit 0 and nine pacer flip-flops on CLK. ``test_few_flops_see_each_lclk_edge_in_steady_state`` counts 13 to 37 of the 71 flip-flops clocked, 17.12 on average, over 64 steady LCLK edges at tt. The fast_control_current row belongs to the lvt layout.
+
+Review of plan version 5
+------------------------
+
+One reviewer worked through the LCLK pipeline and the new lvt flip-flop of plan version 5, and the plan was changed for each of the five findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix in the plan
+     - Test or run
+   * - 1
+     - At fs_hot a 1 um wide keeper PMOS outruns a stack of two 0.42 um NMOS, so the ratioed latch of the new flip-flop is not written, and at ss 40 mV of mismatch can flip the ratio.
+     - The latch PMOS stay 0.42 um wide and the write stacks are sized for a ratio of at least 3 at ss and fs_hot with 3 sigma of mismatch.
+     - The second sizing of the lvt cells, with a Monte Carlo run of the write at ss and fs_hot, is not built yet.
+   * - 2
+     - At ss with a count path of 80 ns the replica misses every other edge, LCLK is CLK/2 and start-up comes near 5 us. A path near 70 ns ends inside the gating latch's aperture and gives runt LCLK pulses.
+     - The count path is sized within about 65 ns at ss after extraction, and N comes from a replica monitor through two flip-flops and changes only between trials.
+     - rtl/fast_control.v holds the monitor and the registered LCLK flag. ``test_startup_with_lclk_held_slower`` gives 7.18 and 7.51 us at ss and 0.5 mA with N held at 2 and 4 (listed misses), and 1.98 and 3.25 us at sf_cold. ``test_replica_end_anywhere_in_the_period`` finds no LCLK or CCLK phase shorter than 50 ns. The lvt_count_path row belongs to the lvt cells, which are not built yet.
+   * - 3
+     - At ss and 1 mA the decision reaches the engine one period after it was fired, so a two-period trial is judged on the code before it and the search ends at 76 Wq where it should reach 68 Wq.
+     - A trial holds its code for three LCLK periods and is judged on the decision fired one period after the code was written.
+     - The engine's TRIAL = 3. ``test_startup_settles_within_five_microseconds`` gives 3.68 us at ss and 1 mA and 1.37 to 4.74 us over all ten start-ups. The engine study gives 6.62 us at worst with two-period trials against 4.74 us with three.
+   * - 4
+     - At ss the hd replica ends at any phase of CLK, and inside the setup window of the gate register's load a fine move can reach the gates without its move by 16, or a carry can load only some of the 12 bits.
+     - The pacer registers each replica's end on CLK one period ahead, and that one flag drives the clock gate, the gate register's load and the move by 16.
+     - ``test_replica_end_anywhere_in_the_period`` sweeps DONE and the lvt replica's end over the CLK period in eight steps at tt, and every fine move of each run comes with its move by 16. ``test_check_finds_a_fine_move_without_its_move_by_16`` plants a move without it and the check finds 28.
+   * - 5
+     - At ff_hot the capture flip-flop and the quiver register take 1.8 uA, and the divider and replica overrun the pacer's 1 uA.
+     - Only the count's lowest bit is clocked every edge, higher bits when they change, and the replica runs on one edge in sixteen.
+     - rtl/fast_control.v gives each upper count bit its own clock gate and launches the replica on one LCLK edge in sixteen. ``test_few_flops_see_each_lclk_edge_in_steady_state`` at tt. The divider is a synchronous counter on CLK. The fast_control_current row belongs to the lvt layout.
 
 Switch currents used in the checks
 ----------------------------------

@@ -1,8 +1,8 @@
 # Control logic
 
-The regulator's control runs at two rates. rtl/fast_control.v holds everything that acts on the 10 MHz CLK and will be drawn in own lvt cells: the pacer's gating, the quiver register, the acquisition engine, the gate register with its owner flip-flop, and the capture flip-flops on CCLK. rtl/controller.v is the sky130_fd_sc_hd controller on CCLK, which holds the coarse, medium and fine codes in steady state. Both follow the plan (architecture, sections Quiver register, Acquisition engine, Gate register, capture flip-flops and hand-over, and Controller), and rtl/code_step.vh gives both the same fine step.
+The regulator's control runs at three rates. rtl/fast_control.v holds everything that acts near the 10 MHz CLK and will be drawn in own lvt cells: the pacer, the quiver register, the acquisition engine, the gate register with its owner flip-flop, and the capture flip-flops. Its registers run on LCLK, which the pacer passes on every Nth CLK edge, where N comes from a replica of the lvt count path. rtl/controller.v is the sky130_fd_sc_hd controller on CCLK, which holds the coarse, medium and fine codes in steady state. Both follow the plan (architecture, sections Why the controller has a pacer, Quiver register, Acquisition engine, Gate register, capture flip-flops and hand-over, and Controller), and rtl/code_step.vh gives both the same fine step.
 
-So far the two modules are RTL only. We run them in Icarus Verilog against a behavioural regulator (tests/rtl/regulator_tb.v). Layout, the lvt cells and the hd replica come later and stay in signoff/pending.
+So far the two modules are RTL only. We run them in Icarus Verilog against a behavioural regulator (tests/rtl/regulator_tb.v). Layout, the lvt cells and both replicas come later and stay in signoff/pending.
 
 ## Ports
 
@@ -10,17 +10,21 @@ fast_control
 
 | Port | Direction | Description |
 |---|---|---|
-| CLK | input | 10 MHz clock, every flip-flop of the module except the capture flip-flops |
+| CLK | input | 10 MHz clock, to the pacer and the enable flip-flop |
 | RESET_B | input | low clears every register |
 | EN | input | enable, taken through one flip-flop on CLK |
-| UP | input | the comparator's decision, high when VOUT is below VREF, set on the falling CLK edge |
-| DONE | input | the replica's completion, high once the transition launched on the last CCLK edge has arrived |
+| UP | input | the comparator's decision, high when VOUT is below VREF, fired on the rising CLK edge and held until the next decision |
+| DONE | input | the hd replica's completion, high once the transition launched on the last CCLK edge has arrived |
 | RUN | input | the controller's RUN |
 | CTRL_CODE[11:0] | input | the controller's code, coarse, medium and fine |
+| REPLICA_END | input | the end of the lvt replica of the count path |
 | SEG_C[3:0], SEG_M[3:0], SEG_F[3:0] | output | coarse, medium and fine segments on, to the gate drivers that turn them into G_C0..G_C3, G_M0..G_M3 and G_F0..G_F3 |
 | SEG_Q[4:0] | output | quivering segments on, SEG_Q[0] the Wq/4 segment |
+| SEG_P | output | the proportional segment on, UP gated by the enable only |
 | CODE[11:0] | output | the gate register's code, read by the controller at hand-over |
+| LCLK | output | the lvt logic's clock |
 | CCLK | output | the controller's clock |
+| REPLICA_START | output | toggles to launch the lvt replica |
 | UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q, RUN_Q | output | the capture flip-flops on CCLK |
 | LOCKED | output | the engine has finished its acquisition |
 
@@ -37,7 +41,44 @@ controller
 
 Each bank is a 4-bit thermometer that fills from bit 0. A code is written as three hex digits in the tests and the trace, so 017 is no coarse segment, one medium and three fine. UP_Q is captured as the plan asks, but the controller's rules do not read it.
 
+## Pacer
+
+The pacer decides every clock edge one CLK period ahead. Two flags registered on CLK drive the clock gates, and each gate's latch is open only while CLK is low, so a flag that settles anywhere in the period moves a whole pulse and never cuts one short.
+
+| Register | Clock | Function |
+|---|---|---|
+| divider[2:0] | CLK | CLK edges since the last LCLK edge |
+| skip | CLK | low when the next CLK edge is an LCLK edge, so that the first edge after reset passes |
+| PASS | CLK | the next LCLK edge is a CCLK edge |
+| since[2:0] | CLK | CLK edges since the last CCLK edge, up to 7 |
+| launches[3:0] | LCLK, each bit only when it changes | LCLK edges since the last launch of the lvt replica |
+| REPLICA_START | LCLK, one edge in 16 | toggles to launch the replica |
+| end_first, end_second | CLK, while the replica runs | the two synchronizer flip-flops of REPLICA_END |
+| elapsed[2:0] | CLK, while the replica runs | CLK edges since the launch |
+| ratio_code[2:0] | CLK, when it changes | N, where 0 reads as 7 |
+
+LCLK passes every Nth CLK edge. The replica is launched on the first LCLK edge after reset and then on one LCLK edge in sixteen. Its end passes two flip-flops, and the number of CLK edges it took gives N, which is 1 where the replica ends within the period of its launch. N resets to 7 and takes a new value only while the engine is idle, or on an LCLK edge that ends one of its trials or moves (the engine's BOUNDARY), so a trial never changes length halfway.
+
+CCLK passes an LCLK edge once DONE has been seen high after the last CCLK edge, and with RUN_Q high no sooner than the eighth CLK edge after it. Every CCLK edge is therefore an LCLK edge. The same PASS flag drives CCLK's gate, the gate register's load of the controller's code and the quiver register's move by 16, so a fine move always reaches the gates together with its move by 16.
+
+## Quiver register, gate register and capture flip-flops
+
+The quiver register captures UP on each LCLK edge into UP_L and moves its count by UP_L on the next one, up on a low decision and down on a high one, stopping at 0 and 31. Count plus one and count minus one are computed during the period, so UP_L only steers the last mux. With LCLK at CLK the count moves two CLK periods after the comparator fired. CARRY is high while the count is 26 or more and UP_L is high, BORROW while it is 5 or less and UP_L is low. On the edge at which the gate register makes a fine move, the count also moves by 16 the other way. The engine holds the count on every edge that enters, stays in or leaves charge, search, fine and back, so the last move of a search or a step back brings no move by 16. Bit 0 of the count and UP_L see every LCLK edge, and bits 1 to 4 each have a clock gate that passes only the LCLK edges where that bit changes.
+
+The proportional segment of one Wq follows UP through its own driver and is not part of the quiver register. With the segment on about half the time, the count sits two counts lower than it would without it, a shift of half a Wq (section Quiver loop). The CARRY and BORROW thresholds, the move by 16 and the saturation stay as the plan gives them.
+
+The gate register takes the engine's loads and moves while the engine owns it, and the controller's code on each CCLK edge while the controller does. Under the controller its clock passes only the CCLK edges and the edge at which the engine takes it back. The move by 16 follows the code that the gate register takes, and the register makes no move past full or empty. The owner flip-flop passes the register to the controller on the first CCLK edge at which RUN is high and RUN_Q is still low, which is the edge after the controller loaded the code. A RUN left high from an earlier lock therefore never takes the register over. The engine takes it back on any LCLK edge.
+
+We made two choices that the plan leaves open.
+
+- A CARRY or BORROW raised on any LCLK edge is held until the next CCLK edge. In a scratch run of an earlier state of the RTL without this, not in the tree, the tt case with one fine segment more load settled into a limit cycle of the count between 23 and 28. Its period was close to the eight CLK periods of CCLK, so every capture saw CARRY low and no move came.
+- A request captured on the edge at which a fine move lands is captured as low, because the quiver register recentres only after that edge. Together with the controller's skip of the next captured request, one saturation then gives exactly one move.
+
+The saturation timer counts CCLK edges since the decision last reversed, and fires at four when the count sits at the rail that it is pushing and no controller move is waiting to be loaded. A full code at 31 or an empty code at 0 never fires it. We count from the last reversal rather than from the moment that the count reached its rail, because each move by 16 takes the count off the rail, and at ss a large load step would then never re-acquire.
+
 ## Acquisition engine
+
+The engine runs on LCLK and reads the captured decision UP_L, so every count below is in LCLK periods.
 
 | State | Gate register | Quiver register | Leaves when | Next state |
 |---|---|---|---|---|
@@ -48,25 +89,14 @@ Each bank is a 4-bit thermometer that fills from bit 0. A code is written as thr
 | fine | one fine move every FINE_PERIOD periods in the decision's direction, carrying and borrowing | held at 16 | the decision reverses | back, or track when the step back is empty |
 | | | | the code saturates | lock |
 | back | one fine move a period against the run, half the run's moves | held at 16 | the moves are done | track |
-| track | a fine move with the move by 16 on each CARRY or BORROW | free | count 6 to 25 for 16 periods, or a full or empty code at its rail | lock |
+| track | a fine move with the move by 16 on each CARRY or BORROW | free | no CARRY or BORROW for 16 periods, or a full or empty code at its rail | lock |
 | lock | unchanged until the controller owns it | free | the saturation timer fires | fine |
 
-EN low sends any state to idle on the next edge. Every flip-flop resets to 0, so reset leaves the engine in idle with an empty code and the quiver count at 0.
+EN low sends any state to idle on the next edge. Every flip-flop resets to 0, so reset leaves the engine in idle with an empty code and the quiver count at 0. The engine's registers are clocked only while it is neither resting in idle nor in lock, and the saturation timer and the reversal flip-flop have clock gates of their own.
 
-The search holds each trial for TRIAL = 2 periods, the fine loop moves every FINE_PERIOD = 2 periods, and the step back is half the run (STEP_BACK = 1). These are parameters of the module, and the section Engine parameters shows how we chose them.
+A trial holds its code for TRIAL = 3 periods. The comparator fires right after the edge that writes the code, and its decision reaches the engine through UP_L one period later, so the third period makes the engine judge the decision fired one period after the code was written (design review of plan version 5, finding 3). The fine loop moves every FINE_PERIOD = 2 periods, and the step back is half the run (STEP_BACK = 1). These are parameters of the module, and the section Engine parameters shows how we chose them.
 
-## Quiver register, gate register and capture flip-flops
-
-The quiver register counts up on a low decision and down on a high one, and stops at 0 and 31. CARRY is high while the count is 26 or more and UP is high, BORROW while it is 5 or less and UP is low. On the edge at which the gate register makes a fine move, the count also moves by 16 the other way. The engine holds the count on every edge that enters, stays in or leaves charge, search, fine and back, so the last move of a search or a step back brings no move by 16.
-
-The gate register takes the engine's loads and moves while the engine owns it, and the controller's code on each CCLK edge while the controller does. The move by 16 follows the code that the gate register takes, and the register makes no move past full or empty. The owner flip-flop passes the register to the controller on the first CCLK edge at which RUN is high and RUN_Q is still low, which is the edge after the controller loaded the code. A RUN left high from an earlier lock therefore never takes the register over. The engine takes it back on any CLK edge.
-
-We made two choices that the plan leaves open.
-
-- A CARRY or BORROW raised on any CLK edge is held until the next CCLK edge. In a scratch run of an earlier state of the RTL without this, not in the tree, the tt case with one fine segment more load settled into a limit cycle of the count between 23 and 28. Its period was close to the eight CLK periods of CCLK, so every capture saw CARRY low and no move came.
-- A request captured on the edge at which a fine move lands is captured as low, because the quiver register recentres only after that edge. Together with the controller's skip of the next captured request, one saturation then gives exactly one move.
-
-The saturation timer counts CCLK edges since the decision last reversed, and fires at four when the count sits at the rail that it is pushing and no controller move is waiting to be loaded. A full code at 31 or an empty code at 0 never fires it. We count from the last reversal rather than from the moment that the count reached its rail, because each move by 16 takes the count off the rail, and at ss a large load step would then never re-acquire.
+The plan locks once the count has stayed between 6 and 25 for 16 periods. We count a period as in band when it raises neither CARRY nor BORROW, which also takes in a count of 26 or more with UP_L low and a count of 5 or less with UP_L high. With the proportional segment the count can rest on 26 for good with the decision alternating, and in a run of the present RTL at sf_cold with a comparator offset of +10 mV it did so from 8 us to the end at 40 us without locking. Such a count asks for no move, so we let it lock.
 
 ## Controller
 
@@ -81,72 +111,171 @@ A fine step that overflows a full bank turns one segment of the next coarser ban
 
 ## Behavioural regulator
 
-The testbench models the array as 343.75 Wq of pfet_01v8_lvt at L = 0.5 um with Wq = 12.77 um. Each Wq carries the current of a table against VOUT, from one ngspice DC sweep per corner (studies/control_rtl/unit_tables.py, which writes tests/cases/control/unit_currents.vh and studies/control_rtl/unit_currents.md). Segments that are off leak per the same sweeps with the gate at VIN. Wq is chosen so that the array carries 1.125 mA at sf_cold with VOUT at 0.582 V, the middle of the plan's sizing range, since the switch array study has not picked the final length and Wq yet. The leakage of the 10 um device of the sweep is lower per micrometre than that of narrower fingers, so the model's fs_hot leakage of 51 uA for the whole array is likely low.
+The testbench models the array as 344.75 Wq of pfet_01v8_lvt at L = 0.5 um with Wq = 12.77 um, the proportional segment included. Each Wq carries the current of a table against VOUT, from one ngspice DC sweep per corner (studies/control_rtl/unit_tables.py, which writes tests/cases/control/unit_currents.vh and studies/control_rtl/unit_currents.md). Segments that are off leak per the same sweeps with the gate at VIN. Wq is chosen so that the array carries 1.125 mA at sf_cold with VOUT at 0.582 V, the middle of the plan's sizing range. The built array uses L = 0.6 um and Wq = 19.6 um (switch array sizing study), and the tables have not been taken again for it. The leakage of the 10 um device of the sweep is lower per micrometre than that of narrower fingers, so the model's fs_hot leakage of 51 uA for the whole array is likely low.
 
-VOUT integrates the array current less the load over 1 nF in steps of 0.5 ns. The comparator decides on the falling CLK edge and changes UP after its delay at that corner from the comparator's delay row (19.6, 33.3, 11.2, 36.1 and 22.8 ns). The replica's DONE arrives 1.5 CLK periods before the Nth edge after each CCLK edge, with N = 4 at tt, 15 at ss and sf_cold, and 8 at ff_hot and fs_hot, or drawn from a fixed seed between 4 and 15 for each CCLK edge. With RUN high the pacer passes no sooner than the eighth edge.
+VOUT integrates the array current less the load over 1 nF in steps of 0.5 ns. The comparator samples VOUT on each rising CLK edge and changes UP after its delay at that corner from the comparator's delay row (19.6, 33.3, 11.2, 36.1 and 22.8 ns at tt, ss, ff_hot, sf_cold and fs_hot), and the proportional segment switches with UP.
 
-The testbench also fails a run when the gate register takes a code that its owner did not ask for, and when a register is not clear while RESET_B is low. Two planted bugs in tests/cases/control show that both monitors fire.
+The two replicas are delays in the testbench. The lvt replica's end follows REPLICA_START after replica_ns, which we assume at 35, 65, 20, 175 and 40 ns at tt, ss, ff_hot, sf_cold and fs_hot until the count path's own bench gives it. That gives N = 1 at every corner but sf_cold, where N = 2, as the plan expects. The hd replica's DONE arrives done_phase_ns into the CLK period before the Nth edge after each CCLK edge, with N = 4 at tt, 15 at ss and sf_cold, and 8 at ff_hot and fs_hot, or drawn from a fixed seed between 4 and 15 for each CCLK edge. The default phase is 50 ns.
+
+The testbench fails a run when the gate register takes a code that its owner did not ask for, when a register is not clear while RESET_B is low, and when LCLK or CCLK has a high or low phase shorter than 50 ns. Three planted bugs in tests/cases/control show that these monitors fire, and a fourth that the check of fine moves without their move by 16 finds them (section Results).
+
+## Quiver loop
+
+yanlay/quiverloop.py steps the locked loop with the gate register's code held, in the same 0.5 ns steps and with the same comparator, segment and capture timing as the behavioural regulator. The held code is the multiple of 4 Wq that puts the count nearest to 16 when the array carries the load at 600 mV with the segment on half the time. Each run starts at 600 mV with the count at 16, settles for 400 CLK periods and is judged over the next 600. Ripple is the greatest VOUT less the least over those periods, and the period is the mean spacing between successive turns of the count from falling to rising. Every figure in this section comes from `python3 studies/control_rtl/quiver_loop.py`, which writes the full tables to studies/control_rtl/quiver_loop.md.
+
+| Corner | Load | Code (Wq) | LCLK = CLK | LCLK = CLK/2 | LCLK = CLK/4 | No segment, LCLK = CLK |
+|---|---|---|---|---|---|---|
+| tt | 0.1 mA | 0 | 1.58 (2) | 2.09 (12) | 5.03 (32) | 52.35 (34.9) |
+| tt | 0.5 mA | 12 | 1.55 (2) | 2.60 (6) | 3.58 (19.7) | 8.38 (16) |
+| tt | 1 mA | 32 | 1.47 (2) | 3.20 (14) | 2.30 (8) | 4.73 (14) |
+| ff_hot | 0.1 mA | 0 | 8.31 (3.0) | 7.19 (14) | 16.82 (24) | 74.64 (29) |
+| ff_hot | 0.5 mA | 4 | 3.74 (2) | 4.90 (12) | 8.43 (19.7) | 29.67 (20) |
+| ff_hot | 1 mA | 12 | 3.60 (2) | 7.35 (12) | 6.48 (24) | 12.43 (14) |
+
+Each cell is the ripple peak to peak in mV with the period in CLK periods in brackets. Where LCLK is CLK the loop settles into a dither in which UP and the count alternate every CLK period. At ff_hot and 0.1 mA the code is empty and the count sits near its rail, so it turns every 3 CLK periods on average within a pattern that repeats every 12. At CLK/2 and CLK/4 the count can follow only every second or fourth decision, and slower cycles of 6 to 32 CLK periods ride on the dither. The ripple stays within 8.5 mV wherever LCLK is CLK or CLK/2 and reaches 16.8 mV at ff_hot, 0.1 mA and CLK/4, inside the 3 % window of 36 mV. At 0.1 mA with LCLK = CLK it is 2.16 mV at ss, 0.24 mV at sf_cold and 8.24 mV at fs_hot.
+
+The segment's size sets how well it damps the count's slow cycle and how much ripple it adds itself.
+
+| Corner | Load | No segment | Wq/4 | Wq/2 | Wq | 2 Wq |
+|---|---|---|---|---|---|---|
+| tt | 0.1 mA | 52.35 (34.9) | 42.42 (29.5) | 19.37 (22) | 1.58 (2) | 2.96 (2) |
+| tt | 0.5 mA | 8.38 (16) | 6.15 (14) | 4.13 (12) | 1.55 (2) | 2.91 (2) |
+| tt | 1 mA | 4.73 (14) | 3.40 (12) | 2.09 (5) | 1.47 (2) | 2.76 (2) |
+| ff_hot | 0.1 mA | 74.64 (29) | 53.37 (24) | 44.66 (22) | 8.31 (3.0) | 12.04 (2.2) |
+| ff_hot | 0.5 mA | 29.67 (20) | 19.72 (16) | 9.76 (12) | 3.74 (2) | 6.89 (2) |
+| ff_hot | 1 mA | 12.43 (14) | 8.65 (12) | 5.26 (10) | 3.60 (2) | 6.55 (2) |
+
+A quarter or a half of Wq shortens the slow cycle but leaves it in place, and at 0.1 mA the ripple is still 19 to 53 mV. From one Wq up the slow cycle is gone, and what remains is the segment's own step in each CLK period, so 2 Wq raises the ripple by 1.45 to 1.88 times. We kept the plan's one Wq, the smallest of these sizes that damps the loop at every load (the plan, section Quiver register).
+
+Holding the code of the one-Wq runs and taking the segment away raises the mean count by 1.99 to 2.57 counts at tt and ff_hot from 0.1 to 1 mA, and by 2.0 at 1 mA, as half a Wq predicts. The shift is larger at light load because the cycle without the segment is not centred on 600 mV. At CLK/2 and CLK/4 UP is high for 33 to 75 % of the periods, and the count moves off the balance by up to 1.3 counts.
+
+On paper, with no segment the count ramps by one count each LCLK period, so the loop is a relay driving an integrator into the 1 nF and the array's output conductance, with the time constant tau = C/g and a delay of 1 + N CLK periods. The cycle closes near a period of 2 pi sqrt(tau tau_d), over which VOUT swings by about i_count T P^2 / (16 N C), where i_count is a quarter of the current of one Wq. With the segment, UP and the count alternate every CLK period, and VOUT swings by about (s + 1/4) u T / (2 C) for a segment of s Wq and a unit current u. The estimate lands within about 20 % of the model, 32.0 CLK periods and 43.9 mV against 34.9 and 52.3 mV at tt and 0.1 mA with no segment, and 3.93 mV against 3.74 mV at ff_hot and 0.5 mA with the segment. At ff_hot and 0.1 mA with no segment the count rests on its rail, which the estimate leaves out, so there it gives 138 mV against the model's 75 mV.
+
+The model agrees with the Icarus runs of the whole regulator. At tt and 0.1 mA the testbench gives 1.59 mV peak to peak and the model 1.58 mV with the same code, and tests/test_control.py holds the two within a factor of 2 (test_light_load_ripple_matches_the_loop_analysis). At ff_hot the testbench gives 8.31 mV at 0.1 mA and 3.75 mV at 0.5 mA, against 8.31 and 3.74 mV in the model. The model holds the code, so it has no CARRY, BORROW or fine move, no offset and no noise.
 
 ## Results
 
 All figures come from `python -m pytest tests/test_control.py -s -rA` on the tree of this landing, and each names its test in tests/test_control.py. Start-up runs from the EN edge until VOUT stays in 588 to 612 mV, judged to the fourth CCLK edge after RUN. Ripple is peak to peak over the 100 CLK periods after that edge. Wake-up is the same measure after 10 us with EN low.
 
-| Corner | Start-up, 0.5 mA | Start-up, 1 mA | Ripple, 0.5 mA | Wake-up, 0.5 mA |
-|---|---|---|---|---|
-| tt | 1.50 us | 1.62 us | 2.64 mV | 1.64 us |
-| ss | 3.36 us | 2.01 us | 2.36 mV | 1.79 us |
-| ff_hot | 3.18 us | 3.34 us | 10.28 mV | 2.41 us |
-| sf_cold | 3.36 us | 1.07 us | 0.28 mV | 0.77 us |
-| fs_hot | 2.92 us | 2.90 us | 10.13 mV | 2.14 us |
-| Test | test_startup_settles_within_five_microseconds | same | test_steady_ripple_at_half_a_milliamp | test_wake_up_keeps_the_codes |
+| Corner | Start-up, 0.5 mA | Start-up, 1 mA | Ripple, 0.5 mA | Ripple, 1 mA | Wake-up, 0.5 mA |
+|---|---|---|---|---|---|
+| tt | 4.30 us | 3.70 us | 1.55 mV | 1.47 mV | 3.05 us |
+| ss | 4.74 us | 3.68 us | 0.85 mV | 0.81 mV | 3.37 us |
+| ff_hot | 4.16 us | 3.88 us | 3.75 mV | 3.60 mV | 2.57 us |
+| sf_cold | 1.98 us | 1.37 us | 0.27 mV | 0 (dropout) | 1.20 us |
+| fs_hot | 3.68 us | 3.90 us | 3.79 mV | 3.61 mV | 2.10 us |
+| Test | test_startup_settles_within_five_microseconds | same | test_steady_ripple | same | test_wake_up_keeps_the_codes |
+
+Every start-up meets 5 us and every ripple meets both the 20 mV limit and the 5 mV goal. Before the capture flip-flop of UP and the three-period trials, the same start-ups took 1.07 to 3.36 us and the ripple at ff_hot and fs_hot was 10.3 and 10.1 mV. At sf_cold 1 mA lies beyond the array at 0.6 V, so that run ends in dropout with every segment on. The 1.5 us start-up goal is now met only at sf_cold with 1 mA, and the 1 us wake-up of the stretch row at no corner. Both stay listed in signoff/pending.
 
 At the judging edge each start-up leaves a state that a steady-state deck can start from (design review of version 3, finding 4), and the start-up test checks that its quiver count lies between 6 and 25 unless the code is full.
 
 | Corner | Code and count, 0.5 mA | Code and count, 1 mA |
 |---|---|---|
-| tt | 00f, 11 | 030, 19 |
-| ss | 017, 15 | 077, 9 |
-| ff_hot | 001, 16 | 007, 13 |
-| sf_cold | 337, 12 | fff, 31 |
-| fs_hot | 001, 9 | 007, 6 |
+| tt | 007, 23 | 030, 15 |
+| ss | 017, 10 | 073, 22 |
+| ff_hot | 001, 12 | 007, 13 |
+| sf_cold | 337, 11 | fff, 31 |
+| fs_hot | 001, 9 | 003, 22 |
 
-Every start-up meets 5 us and every ripple 20 mV. At sf_cold 1 mA lies beyond the array at 0.6 V, so that run ends in dropout with every segment on and VOUT near 598 mV. The 1.5 us start-up goal is met only at tt with 0.5 mA and at sf_cold with 1 mA, the 5 mV ripple goal is missed at ff_hot and fs_hot, and the 1 us wake-up of the stretch row is met only at sf_cold. These three are listed in signoff/pending.
+At 0.1 mA, where the quiver register alone or nearly alone carries the load, VOUT stays in the 3 % window at every corner (test_light_load_stays_in_the_window, over the last 100 periods of a 40 us run).
+
+| Corner | VOUT at 0.1 mA | Peak to peak | Count | Code | N |
+|---|---|---|---|---|---|
+| tt | 598.68 to 600.27 mV | 1.59 mV | 12 to 13 | 000 | 1 |
+| ss | 598.92 to 601.08 mV | 2.16 mV | 5 to 9 | 001 | 1 |
+| ff_hot | 595.21 to 603.52 mV | 8.31 mV | 2 to 5 | 000 | 1 |
+| sf_cold | 599.81 to 600.21 mV | 0.40 mV | 9 to 12 | 01f | 2 |
+| fs_hot | 595.86 to 604.11 mV | 8.24 mV | 0 to 3 | 000 | 1 |
+| ss, N held at 2 | 598.68 to 600.89 mV | 2.21 mV | 5 to 8 | 001 | 2 |
+| ss, N held at 4 | 599.19 to 601.40 mV | 2.22 mV | 21 to 25 | 000 | 4 |
+| sf_cold, N held at 2 | 599.81 to 600.21 mV | 0.40 mV | 9 to 12 | 01f | 2 |
+| sf_cold, N held at 4 | 599.60 to 600.21 mV | 0.61 mV | 7 to 12 | 01f | 4 |
+
+The load steps run from 0.1 to 0.5 mA at 30 us and back at 60 us, and VOUT must be back in 582 to 618 mV for good at least 100 periods before the end of the run at 90 us (test_load_step_returns_to_the_window).
+
+| Case | 0.1 to 0.5 mA | Least VOUT | 0.5 to 0.1 mA | Greatest VOUT | Re-acquisitions |
+|---|---|---|---|---|---|
+| tt | 6.83 us | 249.2 mV | 5.84 us | 680.5 mV | 2 |
+| ss | 9.76 us | 0 mV | 11.12 us | 683.2 mV | 2 |
+| ff_hot | 4.38 us | 402.9 mV | 3.37 us | 702.1 mV | 1 |
+| sf_cold | 22.74 us | 0 mV | never | 654.6 mV | 2, listed miss |
+| fs_hot | 2.52 us | 415.1 mV | 4.73 us | 702.0 mV | none |
+| ss, N held at 2 | 15.29 us | 0 mV | 13.93 us | 683.8 mV | 2 |
+| ss, N held at 4 | never | 0 mV | 14.78 us | 675.2 mV | 1, listed miss |
+| sf_cold, N held at 2 | the same run as sf_cold | | | | listed miss |
+| sf_cold, N held at 4 | never | 0 mV | never | 653.3 mV | 1, listed miss |
+
+The step back to 0.1 mA at ff_hot, a listed miss before the proportional segment, now returns after 3.37 us. The section Light-load step gives the analysis of the sf_cold case.
+
+With N held at 2 and 4 by the lvt replica's delay (150 and 350 ns), start-up at ss takes 7.18 and 7.51 us at 0.5 mA and 3.37 and 7.48 us at 1 mA, and at sf_cold 1.98 and 3.25 us at 0.5 mA and 1.37 and 1.57 us at 1 mA (test_startup_with_lclk_held_slower). The three at ss above 5 us are listed misses, as the design review of plan version 5 expects (finding 2), since the count path must fit one CLK period at ss.
 
 | Case | Test | Result |
 |---|---|---|
-| search bias, ss, 0.5 mA | test_search_bias_at_ss_locks_once | LOCKED rises once, at 5.1 us, over 40 us |
-| dropout, sf_cold, 1.1 mA | test_dropout_turns_every_segment_on | code fff, count 31, 585.474 mV, the same as with every segment forced on, and no re-acquisition |
-| load step at ss | test_load_step_returns_to_the_window | from 0.1 to 0.5 mA VOUT falls to 0 V and is back in 582 to 618 mV after 8.02 us, and from 0.5 to 0.1 mA it rises to 682.9 mV and is back after 11.27 us. The engine re-acquires at 35.1 and 66.7 us |
-| load step at ff_hot | same | back after 2.64 us from 0.1 to 0.5 mA (least 428.0 mV), but not for good from 0.5 to 0.1 mA. Listed miss |
-| empty code, ff_hot, 0.1 mA | test_empty_code_makes_no_move_past_empty | code 000 throughout, VOUT 573.4 to 624.4 mV, mean 600.8 mV, count 0 to 11 |
-| empty code, fs_hot, 0.1 mA | same | code 000 throughout, VOUT 588.7 to 616.6 mV, mean 601.5 mV, count 0 to 7 |
-| one saturation, tt and ss | test_one_quiver_saturation_gives_one_fine_move | one move of 4 Wq each, 3.7 us and 6.0 us after a load step of one fine segment |
-| carries at every corner | test_carries_never_lower_the_current | a fine-to-medium and a medium-to-coarse carry at each corner, each keeping the total but for the count's own step |
+| replica ends swept, tt, ramp of 66 to 104 Wq | test_replica_end_anywhere_in_the_period | the lvt replica at 56.25 to 143.75 ns and DONE at 6.25 to 93.75 ns into the period, in eight steps of 12.5 ns. No LCLK or CCLK phase shorter than 50 ns, and all 10 or 11 fine moves of each run come with their move by 16 |
+| ratio over the sweep | test_the_ratio_follows_the_replica | N = 1 for the four replicas that end within the period, 2 for the four that do not |
+| search bias, ss, 0.5 mA | test_search_bias_at_ss_locks_once | LOCKED rises once, at 6.4 us, over 40 us |
+| dropout, sf_cold, 1.1 mA | test_dropout_turns_every_segment_on | code fff, count 31, 585.896 mV, the same as with every segment forced on, and no re-acquisition |
+| empty code, ff_hot, 0.1 mA | test_empty_code_makes_no_move_past_empty | code 000 throughout, VOUT 595.2 to 603.5 mV, mean 599.9 mV, count 2 to 5 |
+| empty code, fs_hot, 0.1 mA | same | code 000 throughout, VOUT 595.9 to 604.1 mV, mean 600.2 mV, count 0 to 3 |
+| one saturation, tt and ss | test_one_quiver_saturation_gives_one_fine_move | one move of 4 Wq each, 2.3 us and 6.2 us after a load step of one fine segment |
+| carries at every corner | test_carries_never_lower_the_current | a fine-to-medium and a medium-to-coarse carry at each corner, each keeping the total but for the count's own step and the proportional segment |
 | EN low for 10 us | test_wake_up_keeps_the_codes | both codes kept at every corner |
-| RESET_B in the search | test_reset_in_the_search_clears_every_register | every register cleared, and the next start-up takes 1.50 us |
-| offset of +10 and -10 mV, tt | test_offset_moves_the_output_by_the_offset | 608.67 to 611.04 mV and 588.69 to 591.90 mV, inside 600 mV plus the offset ± 2 mV |
-| start-up with those offsets | test_startup_with_an_offset_at_the_band_edge | 3.89 us at +10 mV, 5.11 us at -10 mV. Listed miss |
-| drawn CCLK period, tt | test_startup_with_a_drawn_cclk_period | 1.50 us, 2.64 mV, gaps of 4 to 15 CLK periods |
+| RESET_B in the search | test_reset_in_the_search_clears_every_register | every register cleared, and the next start-up takes 4.40 us |
+| offset of +10 and -10 mV, tt | test_offset_moves_the_output_by_the_offset | 608.77 to 611.27 mV and 588.64 to 590.31 mV, inside 600 mV plus the offset ± 2 mV |
+| drawn CCLK period, tt | test_startup_with_a_drawn_cclk_period | 4.30 us, 1.55 mV, gaps of 4 to 15 CLK periods |
+| flip-flops clocked, tt, 0.5 mA | test_few_flops_see_each_lclk_edge_in_steady_state | 13 to 37 of the 71 flip-flops, 17.12 on average, over 64 steady LCLK edges |
+| planted bugs | test_monitor_catches_a_load_that_the_owner_did_not_ask_for, test_monitor_catches_a_register_left_out_of_reset, test_monitor_catches_a_clock_pulse_cut_short, test_check_finds_a_fine_move_without_its_move_by_16 | each planted bug is caught; without its move by 16 the ramp at tt makes 28 fine moves that the check finds |
+
+Start-up at 0.5 mA with a comparator offset at the band's edge (test_startup_with_an_offset_at_the_band_edge) meets 5 us at tt with both signs (4.99 and 4.30 us), at ss with +10 mV (4.10 us) and at ff_hot with +10 mV (3.94 us). It misses with -10 mV at ss (6.01 us), ff_hot (6.22 us), sf_cold (8.28 us) and fs_hot (6.61 us), and with +10 mV at sf_cold (5.70 us) and fs_hot, where VOUT spans 605.75 to 612.41 mV in the 20 periods before the judging edge and is never inside for good. With the offset VOUT settles 10 mV off centre, so the ripple and the settling tail have 2 mV of the start-up window left. These six are listed misses.
+
+In the steady window of the tt start-up at 0.5 mA, the LCLK edges clock 13 to 37 flip-flops, 17.12 on average. Nine flip-flops on CLK (the enable, the divider, skip, PASS and since), UP_L, the count's bit 0 and the launch counter's bit 0 see every edge, and the reversal flip-flop sees every edge while the decision alternates. The rest are clocked only where their values change, or on CCLK edges.
+
+## Light-load step
+
+At sf_cold the step from 0.5 back to 0.1 mA leaves the code at 313, 152 Wq, where the load needs about 32 Wq. VOUT rises to 654.6 mV, the saturation timer fires at 71.4 us, and the engine re-acquires from the present code in its fine loop, which walks down one fine segment of 4 Wq every two LCLK periods, with LCLK at every second CLK edge. The 30 fine moves take 12 us, and VOUT falls only once the code is below the load, so the loop passes the load, reaches 013 at 84 us, turns back up and ends the run at 90 us at 624 mV, still outside the window. At light load the array's conductance is small and VOUT lags the code by microseconds, so each move is judged late. We made three attempts, each a run of the five load steps and the ten start-ups (`python3 studies/control_rtl/step_attempts.py`, which writes studies/control_rtl/step_attempts.md and takes the patches of the last two from studies/control_rtl/step_attempts/).
+
+| Attempt | sf_cold, 0.5 to 0.1 mA | Cost elsewhere |
+|---|---|---|
+| as built | never within 30 us | |
+| 1. FINE_PERIOD = 1 | 20.36 us | start-up at 0.5 mA 5.39 us at tt and 5.19 us at ss, at 1 mA 5.38 us at fs_hot |
+| 2. re-acquisition by a search of the banks instead of the fine loop | 16.43 us | the step up from 0.1 to 0.5 mA takes 20.22 us at tt and 25.27 us at ss |
+| 3. the fine loop moves by a medium segment after four fine moves in one direction | 18.00 us | start-up at 0.5 mA 8.89 us at tt and 13.58 us at ss |
+
+Each attempt that brings the step back within 20 us breaks a start-up or the step up, so we kept the engine as built and list the case with its figure. A search that starts from the present code, and a fine loop whose step grows only while VOUT stays on one side of VREF, are the next things to try.
 
 ## Engine parameters
 
-studies/control_rtl/engine_study.py runs the ten start-ups for each of 27 variants and writes studies/control_rtl/engine_study.json. In every variant each run settled and locked once, so we chose by the slowest start-up.
+studies/control_rtl/engine_study.py runs the ten start-ups for each of 27 variants and writes studies/control_rtl/engine_study.json. We chose by the slowest start-up, with the three-period trial that the pipeline needs.
 
 | Trial | Fine period | Step back | Slowest start-up | Mean |
 |---|---|---|---|---|
-| 2 | 2 | half | 3.36 us | 2.53 us |
-| 1 | 1 | half | 3.40 us | 2.42 us |
-| 2 | 3 | half | 3.66 us | 2.72 us |
-| 3 | 1 | whole | 3.91 us | 2.69 us |
-| 2 | 1 | half | 3.99 us | 2.66 us |
-| 2 | 2 | none | 5.68 us | 2.97 us |
-| 2 | 2 | whole | 9.72 us | 3.76 us |
+| 3 | 2 | half | 4.74 us | 3.54 us |
+| 3 | 3 | half | 5.05 us | 3.68 us |
+| 3 | 1 | half | 5.39 us | 3.97 us |
+| 3 | 2 | none | 8.48 us | 4.77 us |
+| 3 | 2 | whole | 8.58 us | 4.81 us |
+| 2 | 2 | half | 6.62 us | 3.93 us |
+| 4 | 2 | whole | 4.54 us | 3.79 us |
+| 4 | 2 | half | 5.95 us | 4.28 us |
 
-We kept the plan's two-period trial, two-period fine loop and half step back, which gave the shortest slowest start-up. Without the step back ss at 0.5 mA takes 5.68 us, as the plan found (5.4 us), since VOUT lags the code by about a time constant and the fine loop overshoots. A whole step back throws away the moves that were needed and costs 9.72 us at sf_cold. One-period trials and fine moves are almost as good but put more weight on a single decision.
+We kept the three-period trial, the two-period fine loop and the half step back. Among the three-period trials it gives the shortest slowest start-up and the shortest mean. The two-period trial of the earlier pipeline now judges each trial on the code before it and takes 6.62 us at worst, as the design review of plan version 5 found (finding 3). Four-period trials with a whole step back come 0.2 us faster at worst but 0.25 us slower on average, and cost one more period in every trial.
 
 ## Synthesis
 
-Yosys maps fast_control to 57 flip-flops with asynchronous reset, 405 NAND2, 430 NOR2, 157 inverters, 60 muxes and the clock gate (tests/test_rtl_synthesis.py). A scratch run that kept the hierarchy, not in the tree, gave the gate register 423 cells, mostly for the two fine steps and the three 12-bit compares, and the engine 581. At the size of the hd cells, about 4 um2 a gate and 25 um2 a flip-flop, the module would take about 5,600 um2 against the plan's budget of 2,000 um2 for lvt logic. The lvt cells will be smaller than the hd cells, but the compares are the first place to save.
+Yosys maps fast_control to 71 flip-flops with asynchronous reset, 442 NAND2, 450 NOR2, 171 inverters, 50 muxes and 18 clock gates, 1,202 cells in all (tests/test_rtl_synthesis.py), against 57 flip-flops and about 1,100 cells before the pacer of plan version 5. A run that keeps the hierarchy (`python3 studies/logic_cells/fast_control_leakage.py`) gives the flip-flops of each function.
+
+| Function | Flip-flops | Before | Cells with the hierarchy kept |
+|---|---|---|---|
+| quiver register, with UP_L | 6 | 5 | 135 |
+| gate register and owner | 13 | 13 | 479 |
+| capture flip-flops, with the held CARRY and BORROW | 7 | 7 | 26 |
+| pacer | 21 | 4 | 168 |
+| saturation timer | 3 | 4 | 27 |
+| enable flip-flop and segment outputs | 1 | 1 | 40 |
+| engine, with the reversal flip-flop | 20 | 23 | 607 |
+
+The pacer grew most, from the divider, the LCLK flag, the launch counter and the replica monitor. At ff_hot the always-on part now leaks 1.08 uA in its cells' mean states against the plan's 0.7 uA, and the logic cell datasheet gives the breakdown (section Leakage of fast_control). At the size of the hd cells, about 4 um2 a gate and 25 um2 a flip-flop, the module would take about 6,300 um2 against the plan's budget of 2,000 um2 for lvt logic.
 
 The controller maps to 100 sky130_fd_sc_hd cells of 940.9 um2, with OpenLane's excluded cells kept out. The mapped netlist with the kit's functional cell models, in place of the RTL, gives the same trace as the RTL in the tt start-up at 0.5 mA (test_mapped_controller_gives_the_same_startup).
 
@@ -156,13 +285,14 @@ The controller maps to 100 sky130_fd_sc_hd cells of 940.9 um2, with OpenLane's e
 |---|---|---|
 | VOUT with every switch off and 0.5 mA | 50 mV a CLK period, 0.5 mA times 100 ns over 1 nF; the testbench gives 49.99 mV | test_output_falls_at_the_load_over_one_nanofarad |
 | VOUT in the charge at sf_cold, 1.1 mA | the current table integrated in Python in 0.1 ns steps, within 0.1 mV over five periods | test_charge_follows_the_current_table |
-| ripple at tt, 0.5 mA | a Python model of the locked quiver loop, 2.64 mV against 2.64 mV | test_ripple_matches_a_second_model_of_the_quiver_loop |
+| ripple at ff_hot, 0.5 mA | a Python model of the locked loop with the proportional segment and the capture flip-flop in 0.1 ns steps, 3.75 mV against 3.75 mV | test_ripple_matches_a_second_model_of_the_quiver_loop |
+| ripple at tt, 0.1 mA | the loop analysis, 1.58 mV against 1.59 mV | test_light_load_ripple_matches_the_loop_analysis |
 | unit current at tt, 0.6 V | an ngspice operating point of one Wq-wide device, within 0.02 %, and the plan's DC table within 0.6 % | tests/test_unit_tables.py |
 
 ## Not met or not done
 
-At 0.1 mA the quiver register alone carries the load, one count is 15.7 uA at ff_hot against 100 uA, and the output's time constant is about 1.6 us. The loop then settles into a limit cycle of about 50 mV peak to peak at ff_hot and 28 mV at fs_hot, which is wider than the 3 % window. The load step back to 0.1 mA at ff_hot fails for this reason, and the light-load stretch row of the regulator will likely miss at ff_hot too.
+The step back to 0.1 mA at sf_cold, the start-ups with N held at 2 and 4 at ss, the load steps with N held at 4, and six of the ten start-ups with a comparator offset at the band's edge miss, and each is listed in signoff/pending with its figure. The start-up goal and the wake-up stretch row are missed as well.
 
-A comparator offset of -10 mV leaves VOUT at 590 mV, 2 mV inside the start-up window, and start-up then takes 5.11 us. The offset band that the comparator meets reaches -9.77 mV.
+The lvt replica's delays are assumptions, and N comes out at 1 wherever the replica ends within the period. The count path's bench has to give the real delays, and at ss a path longer than about 65 ns puts N at 2 and start-up above 5 us.
 
-The runs use one seed, no noise on the decision, and the unit table of a 10 um device. The whole regulator at transistor level, the lvt cells and the hd replica are not built, so none of these figures is a sign-off figure.
+The runs use one seed, no noise on the decision, and the unit table of a 10 um device at L = 0.5 um. The whole regulator at transistor level, the lvt cells and both replicas are not built, so none of these figures is a sign-off figure.

@@ -111,7 +111,7 @@ Two short devices in series are no substitute for one long device. They cut the 
 
 Every PMOS of every cell stays at 1 um, the longest length of the sweep. The flip-flop meets lvt_flop_leakage there with 8.43 nA, and misses lvt_flop_timing at ss (51.9 ns on the schematic, 97.8 ns extracted) and at sf_cold (165 ns, 319 ns extracted).
 
-Shorter lengths buy speed with leakage that the block has no room for. The estimate of fast_control below puts its always-on part at 0.77 uA with every cell at 1 um, already over the plan's 0.7 uA, and the plan asks for about 1 um wherever the block's leakage study shows no room (the plan, section Leakage at ff_hot). At 0.7 um the inverter and the NAND2 switch about twice as fast at sf_cold, but they leak 2.5 times as much, and most of the always-on cells are such gates. For the flip-flop, 0.9 um meets the leakage row with 10.7 nA and meets the timing at ss on the schematic (45.5 ns), but the extracted flop at 0.9 um still takes 85.9 ns at ss (attempt 4 below), so it meets no row that 1 um misses. No length that keeps the leakage row comes near 50 ns at sf_cold, since 0.8 um still needs 118 ns on the schematic. So lvt_flop_timing stays listed as missed at ss and sf_cold with its figures, and the attempts below record what the lengths can and can't do.
+Shorter lengths buy speed with leakage that the block has no room for. The estimate of fast_control below puts its always-on part at 1.08 uA with every cell at 1 um (0.77 uA before the pacer of plan version 5), already over the plan's 0.7 uA, and the plan asks for about 1 um wherever the block's leakage study shows no room (the plan, section Leakage at ff_hot). At 0.7 um the inverter and the NAND2 switch about twice as fast at sf_cold, but they leak 2.5 times as much, and most of the always-on cells are such gates. For the flip-flop, 0.9 um meets the leakage row with 10.7 nA and meets the timing at ss on the schematic (45.5 ns), but the extracted flop at 0.9 um still takes 85.9 ns at ss (attempt 4 below), so it meets no row that 1 um misses. No length that keeps the leakage row comes near 50 ns at sf_cold, since 0.8 um still needs 118 ns on the schematic. So lvt_flop_timing stays listed as missed at ss and sf_cold with its figures, and the attempts below record what the lengths can and can't do.
 
 ### What these figures leave out
 
@@ -345,24 +345,24 @@ The Verilog models keep the cells' port order and carry the supply ports only wh
 
 ## Leakage of fast_control
 
-We map rtl/fast_control.v to the lvt cells with the hierarchy kept (`synth -top fast_control`, then the mapping above), with rtl/clock_gate.v replaced by a wrapper around lvt_clock_gate and the isolation gates kept out of the mapping, since they belong at the engine's boundary. Each RTL module then keeps its own cells. The quiver register, the gate register with its owner flip-flop, the capture flip-flops and the pacer (with its clock gate) are whole modules. The saturation timer is inside the acquisition engine, so we carve it out of the engine's mapped netlist. It is the three flip-flops of `saturated` and every cell whose outputs feed nothing but the timer, which brings in up_last and its reversal compare. The cells that the timer reads and that also feed the engine (76 cells, 97 nA mean) stay in the engine. The top module's enable flip-flop and the segment output gating are counted as always-on, since they drive the gate drivers in steady state. The footer's control is not in the RTL yet and counts nothing. Each count is multiplied by the cell's leakage at ff_hot, with every cell in its mean state and with every cell in its worst state. The run is `python3 studies/logic_cells/fast_control_leakage.py`, which writes studies/logic_cells/fast_control_leakage.md.
+We map rtl/fast_control.v to the lvt cells with the hierarchy kept (`synth -top fast_control`, then the mapping above), with rtl/clock_gate.v replaced by a wrapper around lvt_clock_gate and the isolation gates kept out of the mapping, since they belong at the engine's boundary. Each RTL module then keeps its own cells, and each instance of the clock gate counts as one lvt_clock_gate of the module that holds it. The quiver register, the gate register with its owner flip-flop, the capture flip-flops and the pacer (with the LCLK and CCLK gates and the replica monitor) are whole modules. The saturation timer is inside the acquisition engine, so we carve it out of the engine's mapped netlist. It is the three flip-flops of `saturated`, their clock gate and every cell whose outputs feed nothing but the timer. The reversal flip-flop up_last has its own clock gate, which the engine's cells read too, so it stays in the engine with the other 79 cells that the timer reads and that also feed the engine (86 nA mean). The top module's enable flip-flop and the segment output gating are counted as always-on, since they drive the gate drivers in steady state. The footer's control is not in the RTL yet and counts nothing. Each count is multiplied by the cell's leakage at ff_hot, with every cell in its mean state and with every cell in its worst state. The run is `python3 studies/logic_cells/fast_control_leakage.py`, which writes studies/logic_cells/fast_control_leakage.md.
 
 | Function | Domain | Cells | Flip-flops | Mean (nA) | Worst state (nA) |
 |---|---|---|---|---|---|
-| quiver register | always-on | 108 | 5 | 119 | 218 |
-| gate register and owner flip-flop | always-on | 476 | 13 | 482 | 917 |
-| of which the compares | always-on | 179 | 0 | 160 | 317 |
-| capture flip-flops | always-on | 13 | 7 | 43 | 68 |
-| pacer's gating | always-on | 25 | 4 | 45 | 76 |
-| saturation timer | always-on | 29 | 4 | 44 | 76 |
-| enable flip-flop and segment outputs | always-on | 38 | 1 | 40 | 66 |
+| quiver register | always-on | 135 | 6 | 166 | 288 |
+| gate register and owner flip-flop | always-on | 479 | 13 | 491 | 914 |
+| of which the compares | always-on | 174 | 0 | 156 | 309 |
+| capture flip-flops | always-on | 26 | 7 | 59 | 95 |
+| pacer's gating | always-on | 168 | 21 | 283 | 481 |
+| saturation timer | always-on | 27 | 3 | 42 | 73 |
+| enable flip-flop and segment outputs | always-on | 40 | 1 | 42 | 69 |
 | footer's control | always-on | 0 | 0 | 0 | 0 |
-| always-on part | always-on | 689 | 34 | 773 | 1420 |
-| engine | engine | 607 | 23 | 642 | 1227 |
+| always-on part | always-on | 875 | 51 | 1082 | 1920 |
+| engine | engine | 607 | 20 | 636 | 1221 |
 
-The always-on part leaks 0.77 uA with its cells in their mean states and 1.42 uA with all of them in their worst, against the 0.7 uA of the plan (the plan, section Budgets). So even the mean is about 10 % over. The gate register holds 62 % of it, and only 13 of its 476 cells are flip-flops. Its compares alone (the cells that drive FINE_UP, FINE_DOWN, IN_FLIGHT, CAN_UP and CAN_DOWN, and those that feed only them) leak 160 nA, which agrees with the plan's note that they are the first place to save (the plan, section Leakage at ff_hot). The quiver register comes next with 15 %. Most of the always-on leakage sits in NOR2 and inverter cells, because ABC's area mapper builds nearly everything from NOR2. The 34 always-on flip-flops add up to 184 nA.
+The always-on part leaks 1.08 uA with its cells in their mean states and 1.92 uA with all of them in their worst, against the 0.7 uA of the plan (the plan, section Budgets), so the mean is about 55 % over. The gate register holds 45 % of it, and only 13 of its 479 cells are flip-flops. Its compares alone (the cells that drive FINE_UP, FINE_DOWN, IN_FLIGHT, CAN_UP and CAN_DOWN, and those that feed only them) leak 156 nA, which agrees with the plan's note that they are the first place to save (the plan, section Leakage at ff_hot). The pacer comes next with 26 %. Its LCLK divider, the replica monitor and the launch counter of plan version 5 took it from 4 flip-flops and 45 nA to 21 flip-flops and 283 nA, and the control logic datasheet gives the RTL. Most of the always-on leakage sits in NOR2 and inverter cells, because ABC's area mapper builds nearly everything from NOR2.
 
-Flattened, fast_control maps to 1,159 cells (1,297 nA mean), against 1,296 with the hierarchy kept. Yosys cannot optimize across the module boundaries, so the split overstates both parts by about a tenth. The estimate leaves out the isolation gates, the footer and the taps, since the RTL has none of them yet. It also leaves out wiring and the clock's energy, and the mean state is a plain mean over the states, not weighted by how long each state lasts.
+Flattened, fast_control maps to 1,362 cells (1,615 nA mean), against 1,482 with the hierarchy kept. Yosys cannot optimize across the module boundaries, so the split overstates both parts by about a tenth. The estimate leaves out the isolation gates, the footer and the taps, since the RTL has none of them yet. It also leaves out wiring and the clock's energy, and the mean state is a plain mean over the states, not weighted by how long each state lasts.
 
 ## A counter mapped to the lvt cells
 
@@ -443,7 +443,7 @@ layouts, and the Liberty file has no timing, so the mapping does not weigh the s
 |---|---|
 | lvt_flop_timing | missed at ss (97.8 ns) and sf_cold (319 ns) against 50 ns, listed in signoff/pending with the best attempt's figures |
 | the mapped counter at sf_cold | differs from Icarus from period 4, a listed miss (yanlay:miss:lvt_counter_sf_cold) |
-| always-on leakage of fast_control | 0.77 uA mean and 1.42 uA in the worst states against the plan's 0.7 uA, before the smaller always-on part that the power-domain work brings |
+| always-on leakage of fast_control | 1.08 uA mean and 1.92 uA in the worst states against the plan's 0.7 uA, before the smaller always-on part that the power-domain work brings |
 | lvt_tap in signoff's LVS | open as a row of the tool, with `make check-tap` in its place |
 | characterisation in CI | lvt_logic and lvt_footer run with `signoff sim` only, since `signoff run` leaves out benches that no row uses |
 | routing in rows | only the OpenROAD smoke run above, with OpenROAD's placement and no power grid; the rows, the footer's use and the engine's rows with own taps are still to come (yanlay:todo:engine_footer) |
