@@ -399,31 +399,29 @@ def test_startup_with_an_offset_at_the_band_edge(traces, name):
 
 
 # the monitors of the testbench
+def run_planted(tmp_path, patched_copy, patch, scenario):
+    copy = patched_copy(CONTROL_CASES / patch, CONTROL_PARTS)
+    corner, text = scenarios()[scenario]
+    return controlsim.run(tmp_path / "run", controlsim.sources(copy), text, None, controlsim.include_dirs(copy))
+
+
 def test_monitor_catches_a_load_that_the_owner_did_not_ask_for(tmp_path, patched_copy):
-    copy = patched_copy(CONTROL_CASES / "owner_ignored.patch", CONTROL_PARTS)
-    corner, text = scenarios()["load_step_ss"]
     with pytest.raises(controlsim.SimulationError, match="gate register took"):
-        controlsim.run(tmp_path / "run", controlsim.sources(copy), text, None, controlsim.include_dirs(copy))
+        run_planted(tmp_path, patched_copy, "owner_ignored.patch", "load_step_ss")
 
 
 def test_monitor_catches_a_register_left_out_of_reset(tmp_path, patched_copy):
-    copy = patched_copy(CONTROL_CASES / "skip_not_reset.patch", CONTROL_PARTS)
-    corner, text = scenarios()["reset"]
     with pytest.raises(controlsim.SimulationError, match="not clear with RESET_B low"):
-        controlsim.run(tmp_path / "run", controlsim.sources(copy), text, None, controlsim.include_dirs(copy))
+        run_planted(tmp_path, patched_copy, "skip_not_reset.patch", "reset")
 
 
 def test_monitor_catches_a_clock_pulse_cut_short(tmp_path, patched_copy):
-    copy = patched_copy(CONTROL_CASES / "ungated_lclk.patch", CONTROL_PARTS)
-    corner, text = scenarios()["steady_ss_ratio_2"]
     with pytest.raises(controlsim.SimulationError, match="LCLK falls after a high phase of 0.000 ns"):
-        controlsim.run(tmp_path / "run", controlsim.sources(copy), text, None, controlsim.include_dirs(copy))
+        run_planted(tmp_path, patched_copy, "ungated_lclk.patch", "steady_ss_ratio_2")
 
 
 def test_check_finds_a_fine_move_without_its_move_by_16(tmp_path, patched_copy):
-    copy = patched_copy(CONTROL_CASES / "move_without_recentre.patch", CONTROL_PARTS)
-    corner, text = scenarios()["sweep_0"]
-    trace = controlsim.run(tmp_path / "run", controlsim.sources(copy), text, None, controlsim.include_dirs(copy))
+    trace = run_planted(tmp_path, patched_copy, "move_without_recentre.patch", "sweep_0")
     unmatched = controlsim.unmatched_moves(trace, RAMP_NS, trace.end_ns)
     print(f"planted: {len(unmatched)} fine moves without their move by 16, the first {unmatched[:1]}")
     assert unmatched

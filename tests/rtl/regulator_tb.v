@@ -184,27 +184,8 @@ module regulator_tb;
     REPLICA_END <= #(replica_ns) REPLICA_START;
 
   // no pulse of LCLK or CCLK shorter than half a CLK period
-  realtime lclk_rise = 0.0, lclk_fall = 0.0, cclk_rise = 0.0, cclk_fall = 0.0;
-  always @(LCLK)
-    if (RESET_B) begin
-      if (LCLK ? $realtime - lclk_fall < 49.999 : $realtime - lclk_rise < 49.999)
-        $display("ERROR at %0.3f ns LCLK %0s after a %0s phase of %0.3f ns", $realtime, LCLK ? "rises" : "falls",
-                 LCLK ? "low" : "high", $realtime - (LCLK ? lclk_fall : lclk_rise));
-      if (LCLK)
-        lclk_rise = $realtime;
-      else
-        lclk_fall = $realtime;
-    end
-  always @(CCLK)
-    if (RESET_B) begin
-      if (CCLK ? $realtime - cclk_fall < 49.999 : $realtime - cclk_rise < 49.999)
-        $display("ERROR at %0.3f ns CCLK %0s after a %0s phase of %0.3f ns", $realtime, CCLK ? "rises" : "falls",
-                 CCLK ? "low" : "high", $realtime - (CCLK ? cclk_fall : cclk_rise));
-      if (CCLK)
-        cclk_rise = $realtime;
-      else
-        cclk_fall = $realtime;
-    end
+  phase_monitor #(.NAME("LCLK")) lclk_phases (.CLOCK(LCLK), .RESET_B(RESET_B));
+  phase_monitor #(.NAME("CCLK")) cclk_phases (.CLOCK(CCLK), .RESET_B(RESET_B));
 
   // switch array, 1 nF and load
   real    on_wq, off_wq, current;
@@ -401,4 +382,24 @@ module regulator_tb;
       $finish;
     end
   end
+endmodule
+
+
+module phase_monitor #(
+  parameter NAME = "LCLK"
+) (
+  input CLOCK,
+  input RESET_B
+);
+  realtime rise = 0.0, fall = 0.0;
+  always @(CLOCK)
+    if (RESET_B) begin
+      if (CLOCK ? $realtime - fall < 49.999 : $realtime - rise < 49.999)
+        $display("ERROR at %0.3f ns %0s %0s after a %0s phase of %0.3f ns", $realtime, NAME, CLOCK ? "rises" : "falls",
+                 CLOCK ? "low" : "high", $realtime - (CLOCK ? fall : rise));
+      if (CLOCK)
+        rise = $realtime;
+      else
+        fall = $realtime;
+    end
 endmodule
