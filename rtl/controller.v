@@ -1,6 +1,7 @@
 // hd controller on CCLK: coarse, medium and fine thermometer registers and the
 // FSM that takes the code over from the acquisition engine. CODE_IN is the gate
-// register, CODE is {coarse, medium, fine}.
+// register, CODE is {coarse, medium, fine}. MOVED and MOVED_UP tell the gate
+// register which fine move the code it loads next makes.
 
 module controller (
   input             CCLK,
@@ -10,13 +11,17 @@ module controller (
   input             LOCKED_Q,
   input      [11:0] CODE_IN,
   output reg [11:0] CODE,
-  output reg        RUN
+  output reg        RUN,
+  output            MOVED,
+  output reg        MOVED_UP
 );
   `include "code_step.vh"
 
   // The CARRY or BORROW captured on the edge after a move was raised before
   // the quiver register recentred, so it is skipped.
   reg skip;
+
+  assign MOVED = skip;
 
   wire [11:0] up_code = code_up(CODE);
   wire [11:0] down_code = code_down(CODE);
@@ -26,6 +31,7 @@ module controller (
       CODE <= 12'd0;
       RUN <= 1'b0;
       skip <= 1'b0;
+      MOVED_UP <= 1'b0;
     end else if (!RUN) begin
       if (LOCKED_Q) begin
         CODE <= CODE_IN;
@@ -39,8 +45,10 @@ module controller (
     else if (CARRY_Q && up_code != CODE) begin
       CODE <= up_code;
       skip <= 1'b1;
+      MOVED_UP <= 1'b1;
     end else if (BORROW_Q && down_code != CODE) begin
       CODE <= down_code;
       skip <= 1'b1;
+      MOVED_UP <= 1'b0;
     end
 endmodule

@@ -1,11 +1,13 @@
-// Own lvt logic on LCLK: pacer, quiver register, acquisition engine, gate
-// register and the capture flip-flops on CCLK. SEG_* high turns a segment on;
-// the gate drivers invert it onto the PMOS gates G_*.
+// Own lvt logic on LCLK in two power domains. The acquisition engine sits
+// behind an NMOS footer that the always-on part turns off while the
+// controller owns the gate register. SEG_* high turns a segment on; the gate
+// drivers invert it onto the PMOS gates G_*.
 
 module fast_control #(
   parameter TRIAL = 3,
   parameter FINE_PERIOD = 2,
-  parameter STEP_BACK = 1
+  parameter STEP_BACK = 1,
+  parameter POWER_UP = 2
 ) (
   input         CLK,
   input         RESET_B,
@@ -14,6 +16,8 @@ module fast_control #(
   input         DONE,
   input         RUN,
   input  [11:0] CTRL_CODE,
+  input         CTRL_MOVED,
+  input         CTRL_MOVED_UP,
   input         REPLICA_END,
   output [3:0]  SEG_C,
   output [3:0]  SEG_M,
@@ -31,64 +35,328 @@ module fast_control #(
   output        RUN_Q,
   output        LOCKED
 );
-  wire        lclk_flag, pass, carry, borrow, up_l, owner, in_flight, can_up, can_down;
-  wire        fine_up, fine_down, force_on, hold, hold_high, freeze, idle, boundary;
-  wire        engine_load, engine_up, engine_down, take, give;
-  wire [11:0] engine_code;
+  wire        engine_clock, engine_reset_b, lclk_flag, en_q, up_l, carry, borrow, retained, reacquire, charged;
   wire [4:0]  count;
-  wire [2:0]  ratio;
-  reg         en_q;
+  // {LOCKED, FORCE_ON, HOLD, HOLD_HIGH, FREEZE, LOAD, MOVE_UP, MOVE_DOWN, LOAD_CODE, IDLE, BOUNDARY}
+  wire [21:0] engine_out;
 
-  // enable
-  always @(posedge CLK or negedge RESET_B)
-    if (!RESET_B)
-      en_q <= 1'b0;
-    else
-      en_q <= EN;
-
-  pacer pacer (
-    .CLK(CLK), .RESET_B(RESET_B), .EN_Q(en_q), .DONE(DONE), .RUN_Q(RUN_Q), .IDLE(idle),
-    .BOUNDARY(boundary), .REPLICA_END(REPLICA_END), .LCLK(LCLK), .CCLK(CCLK), .LCLK_FLAG(lclk_flag),
-    .PASS(pass), .REPLICA_START(REPLICA_START), .RATIO(ratio)
-  );
-
-  quiver_register quiver (
-    .CLK(CLK), .LCLK(LCLK), .LCLK_FLAG(lclk_flag), .RESET_B(RESET_B), .UP(UP), .HOLD(hold),
-    .HOLD_HIGH(hold_high), .FREEZE(freeze), .FINE_UP(fine_up), .FINE_DOWN(fine_down),
-    .COUNT(count), .UP_L(up_l), .CARRY(carry), .BORROW(borrow)
+  always_on #(.POWER_UP(POWER_UP)) always_on (
+    .CLK(CLK), .RESET_B(RESET_B), .EN(EN), .UP(UP), .DONE(DONE), .RUN(RUN), .CTRL_CODE(CTRL_CODE),
+    .CTRL_MOVED(CTRL_MOVED), .CTRL_MOVED_UP(CTRL_MOVED_UP), .REPLICA_END(REPLICA_END), .ENGINE(engine_out),
+    .ENGINE_CLOCK(engine_clock), .ENGINE_RESET_B(engine_reset_b), .LCLK_FLAG(lclk_flag), .EN_Q(en_q),
+    .UP_L(up_l), .COUNT(count), .CARRY(carry), .BORROW(borrow), .RETAINED(retained), .REACQUIRE(reacquire),
+    .CHARGED(charged), .SEG_C(SEG_C), .SEG_M(SEG_M), .SEG_F(SEG_F), .SEG_Q(SEG_Q), .SEG_P(SEG_P), .CODE(CODE),
+    .LCLK(LCLK), .CCLK(CCLK), .REPLICA_START(REPLICA_START), .UP_Q(UP_Q), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q),
+    .LOCKED_Q(LOCKED_Q), .RUN_Q(RUN_Q), .LOCKED(LOCKED)
   );
 
   acquisition_engine #(.TRIAL(TRIAL), .FINE_PERIOD(FINE_PERIOD), .STEP_BACK(STEP_BACK)) engine (
-    .CLK(CLK), .LCLK_FLAG(lclk_flag), .RESET_B(RESET_B), .EN_Q(en_q), .UP(up_l), .COUNT(count),
-    .CARRY(carry), .BORROW(borrow), .CODE(CODE), .CAN_UP(can_up), .CAN_DOWN(can_down),
-    .OWNER(owner), .IN_FLIGHT(in_flight), .PASS(pass), .RUN(RUN), .RUN_Q(RUN_Q),
-    .LOCKED(LOCKED), .FORCE_ON(force_on), .HOLD(hold), .HOLD_HIGH(hold_high),
-    .FREEZE(freeze), .IDLE(idle), .BOUNDARY(boundary), .LOAD(engine_load), .LOAD_CODE(engine_code),
-    .MOVE_UP(engine_up), .MOVE_DOWN(engine_down), .TAKE(take), .GIVE(give)
+    .CLK(engine_clock), .LCLK_FLAG(lclk_flag), .RESET_B(engine_reset_b), .EN_Q(en_q), .RETAINED(retained),
+    .REACQUIRE(reacquire), .CHARGED(charged), .UP(up_l), .COUNT(count), .CARRY(carry), .BORROW(borrow), .CODE(CODE),
+    .LOCKED(engine_out[21]), .FORCE_ON(engine_out[20]), .HOLD(engine_out[19]), .HOLD_HIGH(engine_out[18]),
+    .FREEZE(engine_out[17]), .LOAD(engine_out[16]), .MOVE_UP(engine_out[15]), .MOVE_DOWN(engine_out[14]),
+    .LOAD_CODE(engine_out[13:2]), .IDLE(engine_out[1]), .BOUNDARY(engine_out[0])
+  );
+endmodule
+
+
+module always_on #(
+  parameter POWER_UP = 2
+) (
+  input         CLK,
+  input         RESET_B,
+  input         EN,
+  input         UP,
+  input         DONE,
+  input         RUN,
+  input  [11:0] CTRL_CODE,
+  input         CTRL_MOVED,
+  input         CTRL_MOVED_UP,
+  input         REPLICA_END,
+  input  [21:0] ENGINE,
+  output        ENGINE_CLOCK,
+  output        ENGINE_RESET_B,
+  output        LCLK_FLAG,
+  output reg    EN_Q,
+  output        UP_L,
+  output [4:0]  COUNT,
+  output        CARRY,
+  output        BORROW,
+  output        RETAINED,
+  output        REACQUIRE,
+  output        CHARGED,
+  output [3:0]  SEG_C,
+  output [3:0]  SEG_M,
+  output [3:0]  SEG_F,
+  output [4:0]  SEG_Q,
+  output        SEG_P,
+  output [11:0] CODE,
+  output        LCLK,
+  output        CCLK,
+  output        REPLICA_START,
+  output        UP_Q,
+  output        CARRY_Q,
+  output        BORROW_Q,
+  output        LOCKED_Q,
+  output        RUN_Q,
+  output        LOCKED
+);
+  wire        awake, footer_on, pass, owner, in_flight, fine_up, fine_down, fire, idle, boundary;
+  wire        engine_locked, engine_force_on, hold, hold_high, engine_freeze, load, move_up, move_down;
+  wire [11:0] load_code;
+  wire [2:0]  ratio;
+
+  // Isolation. With the engine off, IDLE and BOUNDARY read high, so the
+  // pacer may change the LCLK ratio on any edge, and the rest read low.
+  wire [21:0] isolated;
+  genvar k;
+  generate
+    for (k = 2; k < 22; k = k + 1) begin : low
+      isolate_low gate (.A(ENGINE[k]), .ENABLE(awake), .Y(isolated[k]));
+    end
+    for (k = 0; k < 2; k = k + 1) begin : high
+      isolate_high gate (.A(ENGINE[k]), .ENABLE(awake), .Y(isolated[k]));
+    end
+  endgenerate
+  assign {engine_locked, engine_force_on, hold, hold_high, engine_freeze, load, move_up, move_down, load_code,
+          idle, boundary} = isolated;
+
+  // While the engine's domain powers up for a first EN or a wake-up, and
+  // while the engine is still idle after it, the always-on part runs the
+  // charge through the same override. The first high decision ends it for
+  // good, and CHARGED then sends the engine past its own charge. Every term
+  // comes from a flip-flop that is steady when another of them changes, so
+  // the override cannot glitch at a take.
+  wire early_charge = EN_Q & footer_on & !owner & idle & !REACQUIRE & !CHARGED & UP_L;
+  wire force_on = engine_force_on | early_charge;
+
+  // The engine rests in lock until its domain is off, and from then on the
+  // controller's ownership stands for the lock.
+  assign LOCKED = engine_locked | owner;
+  wire take = fire | !EN_Q;
+  wire taking = take & owner;
+  wire give = engine_locked & !owner & pass & RUN & !RUN_Q;
+
+  // EN's synchronizer sees every CLK edge, since a clock gate would have to
+  // sample the asynchronous EN itself.
+  always @(posedge CLK or negedge RESET_B)
+    if (!RESET_B)
+      EN_Q <= 1'b0;
+    else
+      EN_Q <= EN;
+
+  footer_control #(.POWER_UP(POWER_UP)) footer (
+    .CLK(CLK), .LCLK_FLAG(LCLK_FLAG), .RESET_B(RESET_B), .EN_Q(EN_Q), .OWNER(owner), .LOCKED(engine_locked),
+    .UP_L(UP_L), .IDLE(idle), .FIRE(fire), .GIVE(give), .FOOTER_ON(footer_on), .AWAKE(awake), .RETAINED(RETAINED),
+    .REACQUIRE(REACQUIRE), .CHARGED(CHARGED)
+  );
+  // The engine's clock starts on the edge after its reset is released, so
+  // the release never races a clock edge.
+  assign ENGINE_RESET_B = RESET_B & awake;
+  clock_gate engine_gate (.CLK(CLK), .ENABLE(awake), .GCLK(ENGINE_CLOCK));
+
+  pacer pacer (
+    .CLK(CLK), .RESET_B(RESET_B), .EN_Q(EN_Q), .DONE(DONE), .RUN_Q(RUN_Q), .IDLE(idle),
+    .BOUNDARY(boundary), .REPLICA_END(REPLICA_END), .LCLK(LCLK), .CCLK(CCLK), .LCLK_FLAG(LCLK_FLAG),
+    .PASS(pass), .REPLICA_START(REPLICA_START), .RATIO(ratio)
+  );
+
+  // While EN is low the count keeps its value, whether the engine is idle or off.
+  quiver_register quiver (
+    .CLK(CLK), .LCLK(LCLK), .LCLK_FLAG(LCLK_FLAG), .RESET_B(RESET_B), .UP(UP), .HOLD(hold),
+    .HOLD_HIGH(hold_high), .FREEZE(engine_freeze | !EN_Q), .FINE_UP(fine_up), .FINE_DOWN(fine_down),
+    .COUNT(COUNT), .UP_L(UP_L), .CARRY(CARRY), .BORROW(BORROW)
   );
 
   gate_register gates (
-    .CLK(CLK), .LCLK_FLAG(lclk_flag), .RESET_B(RESET_B), .PASS(pass), .CTRL_CODE(CTRL_CODE),
-    .LOAD(engine_load), .LOAD_CODE(engine_code), .MOVE_UP(engine_up),
-    .MOVE_DOWN(engine_down), .TAKE(take), .GIVE(give),
-    .CODE(CODE), .OWNER(owner), .CAN_UP(can_up), .CAN_DOWN(can_down),
+    .CLK(CLK), .LCLK_FLAG(LCLK_FLAG), .RESET_B(RESET_B), .PASS(pass), .CTRL_CODE(CTRL_CODE),
+    .CTRL_MOVED(CTRL_MOVED), .CTRL_MOVED_UP(CTRL_MOVED_UP), .LOAD(load), .LOAD_CODE(load_code),
+    .MOVE_UP(move_up), .MOVE_DOWN(move_down), .TAKE(take), .GIVE(give), .CODE(CODE), .OWNER(owner),
     .FINE_UP(fine_up), .FINE_DOWN(fine_down), .IN_FLIGHT(in_flight)
   );
 
+  saturation_timer timer (
+    .CLK(CLK), .LCLK_FLAG(LCLK_FLAG), .RESET_B(RESET_B), .OWNER(owner), .PASS(pass), .UP_L(UP_L),
+    .COUNT(COUNT), .CODE(CODE), .IN_FLIGHT(in_flight), .FIRE(fire)
+  );
+
   capture_flops capture (
-    .CLK(CLK), .CCLK(CCLK), .LCLK_FLAG(lclk_flag), .RESET_B(RESET_B), .PASS(pass), .UP(UP),
-    .CARRY(carry), .BORROW(borrow), .MOVED(fine_up | fine_down), .LOCKED(LOCKED), .RUN(RUN),
+    .CLK(CLK), .CCLK(CCLK), .LCLK_FLAG(LCLK_FLAG), .RESET_B(RESET_B), .PASS(pass), .UP(UP),
+    .CARRY(CARRY), .BORROW(BORROW), .MOVED(fine_up | fine_down), .LOCKED(LOCKED), .TAKE(taking), .RUN(RUN),
     .UP_Q(UP_Q), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q), .LOCKED_Q(LOCKED_Q), .RUN_Q(RUN_Q)
   );
 
   // segment outputs
-  assign SEG_C = en_q ? (force_on ? 4'b1111 : CODE[11:8]) : 4'b0000;
-  assign SEG_M = en_q ? (force_on ? 4'b1111 : CODE[7:4]) : 4'b0000;
-  assign SEG_F = en_q ? (force_on ? 4'b1111 : CODE[3:0]) : 4'b0000;
-  assign SEG_Q = en_q ? (force_on ? 5'b11111 : count) : 5'b00000;
+  assign SEG_C = EN_Q ? (force_on ? 4'b1111 : CODE[11:8]) : 4'b0000;
+  assign SEG_M = EN_Q ? (force_on ? 4'b1111 : CODE[7:4]) : 4'b0000;
+  assign SEG_F = EN_Q ? (force_on ? 4'b1111 : CODE[3:0]) : 4'b0000;
+  assign SEG_Q = EN_Q ? (force_on ? 5'b11111 : COUNT) : 5'b00000;
   // The proportional segment takes the comparator's UP through its driver's
   // first gate only, so it acts within the period of the decision.
-  assign SEG_P = en_q & (UP | force_on);
+  assign SEG_P = EN_Q & (UP | force_on);
+endmodule
+
+
+// The footer is on while EN is high and the engine owns the gate register.
+// After it turns on, the engine stays in reset with its outputs isolated for
+// POWER_UP CLK periods, which stands in for the virtual ground's settling
+// until the footer's transistor-level run gives it. On the way down the
+// isolation closes one CLK period before the footer opens.
+module footer_control #(
+  parameter POWER_UP = 2
+) (
+  input      CLK,
+  input      LCLK_FLAG,
+  input      RESET_B,
+  input      EN_Q,
+  input      OWNER,
+  input      LOCKED,
+  input      UP_L,
+  input      IDLE,
+  input      FIRE,
+  input      GIVE,
+  output reg FOOTER_ON,
+  output     AWAKE,
+  output reg RETAINED,
+  output reg REACQUIRE,
+  output reg CHARGED
+);
+  reg  [POWER_UP-1:0] powered;
+  wire [POWER_UP:0]   chain = {powered, FOOTER_ON};
+  wire                wanted = EN_Q & !OWNER;
+
+  assign AWAKE = powered[POWER_UP-1];
+
+  wire                footer_next = wanted | AWAKE;
+  wire [POWER_UP-1:0] powered_next = wanted ? chain[POWER_UP-1:0] : {POWER_UP{1'b0}};
+  // A code that the engine has locked once is kept over EN low, and a start
+  // with it skips the search. The saturation timer's re-acquisition skips
+  // the charge as well.
+  wire                retained_next = RETAINED | LOCKED;
+  wire                reacquire_next = EN_Q & !(LCLK_FLAG & GIVE) & (REACQUIRE | (LCLK_FLAG & FIRE));
+  wire                charged_next = EN_Q & !OWNER & (CHARGED | (FOOTER_ON & IDLE & !REACQUIRE & !UP_L));
+
+  wire control_clock;
+  clock_gate gate (.CLK(CLK), .ENABLE({footer_next, powered_next, retained_next, reacquire_next, charged_next}
+                                      != {FOOTER_ON, powered, RETAINED, REACQUIRE, CHARGED}), .GCLK(control_clock));
+
+  always @(posedge control_clock or negedge RESET_B)
+    if (!RESET_B) begin
+      FOOTER_ON <= 1'b0;
+      powered <= {POWER_UP{1'b0}};
+      RETAINED <= 1'b0;
+      REACQUIRE <= 1'b0;
+      CHARGED <= 1'b0;
+    end else begin
+      FOOTER_ON <= footer_next;
+      powered <= powered_next;
+      RETAINED <= retained_next;
+      REACQUIRE <= reacquire_next;
+      CHARGED <= charged_next;
+    end
+endmodule
+
+
+// The gate register holds the code in both owners' hands. The engine loads
+// whole codes, fine moves included, and the controller tells which fine move
+// its code makes, so the register itself holds no step or compare.
+module gate_register (
+  input             CLK,
+  input             LCLK_FLAG,
+  input             RESET_B,
+  input             PASS,
+  input      [11:0] CTRL_CODE,
+  input             CTRL_MOVED,
+  input             CTRL_MOVED_UP,
+  input             LOAD,
+  input      [11:0] LOAD_CODE,
+  input             MOVE_UP,
+  input             MOVE_DOWN,
+  input             TAKE,
+  input             GIVE,
+  output reg [11:0] CODE,
+  output reg        OWNER,
+  output            FINE_UP,
+  output            FINE_DOWN,
+  output            IN_FLIGHT
+);
+  wire load_ctrl = OWNER & PASS & CTRL_MOVED;
+  wire owner_next = TAKE ? 1'b0 : GIVE ? 1'b1 : OWNER;
+
+  assign FINE_UP = OWNER ? load_ctrl & CTRL_MOVED_UP : MOVE_UP;
+  assign FINE_DOWN = OWNER ? load_ctrl & !CTRL_MOVED_UP : MOVE_DOWN;
+  assign IN_FLIGHT = OWNER & CTRL_MOVED;
+
+  // The code is clocked only on a load or a move, and the owner flip-flop
+  // only when it changes hands.
+  wire code_clock, owner_clock;
+  clock_gate code_gate (.CLK(CLK), .ENABLE(LCLK_FLAG & (OWNER ? load_ctrl : LOAD)), .GCLK(code_clock));
+  clock_gate owner_gate (.CLK(CLK), .ENABLE(LCLK_FLAG & (owner_next != OWNER)), .GCLK(owner_clock));
+
+  always @(posedge code_clock or negedge RESET_B)
+    if (!RESET_B)
+      CODE <= 12'd0;
+    else
+      CODE <= OWNER ? CTRL_CODE : LOAD_CODE;
+
+  always @(posedge owner_clock or negedge RESET_B)
+    if (!RESET_B)
+      OWNER <= 1'b0;
+    else
+      OWNER <= owner_next;
+endmodule
+
+
+// CCLK edges since the decision last reversed, while the controller owns the
+// gate register. It fires at four when the count sits at the rail that it is
+// pushing and no controller move waits to be loaded, but never at a full
+// code at 31 or an empty code at 0. It fires only on a CCLK edge, where the
+// hd controller's MOVED has settled.
+module saturation_timer (
+  input        CLK,
+  input        LCLK_FLAG,
+  input        RESET_B,
+  input        OWNER,
+  input        PASS,
+  input        UP_L,
+  input  [4:0] COUNT,
+  input [11:0] CODE,
+  input        IN_FLIGHT,
+  output       FIRE
+);
+  reg [2:0] saturated;
+  reg       up_last;
+
+  // The reversal flip-flop takes UP_L rather than the comparator's UP, whose
+  // decision comes too late in the period at ss and sf_cold for one more
+  // gate path. Each bank is a thermometer, full when its top bit is set and
+  // empty when its bottom bit is clear.
+  wire reversal = UP_L != up_last;
+  wire at_rail = (COUNT == 5'd31 && UP_L) || (COUNT == 5'd0 && !UP_L);
+  wire full = CODE[11] & CODE[7] & CODE[3];
+  wire empty = !(CODE[8] | CODE[4] | CODE[0]);
+  wire dropout = full && COUNT == 5'd31 && UP_L;
+  wire bottom = empty && COUNT == 5'd0 && !UP_L;
+
+  assign FIRE = OWNER && PASS && saturated == 3'd4 && at_rail && !IN_FLIGHT && !dropout && !bottom;
+
+  wire [2:0] saturated_next = !OWNER || reversal || FIRE ? 3'd0
+                            : PASS && saturated != 3'd4 ? saturated + 3'd1 : saturated;
+  wire timer_clock, reversal_clock;
+  clock_gate gate (.CLK(CLK), .ENABLE(LCLK_FLAG & (saturated_next != saturated)), .GCLK(timer_clock));
+  clock_gate reversal_gate (.CLK(CLK), .ENABLE(LCLK_FLAG & reversal), .GCLK(reversal_clock));
+
+  always @(posedge timer_clock or negedge RESET_B)
+    if (!RESET_B)
+      saturated <= 3'd0;
+    else
+      saturated <= saturated_next;
+
+  always @(posedge reversal_clock or negedge RESET_B)
+    if (!RESET_B)
+      up_last <= 1'b0;
+    else
+      up_last <= UP_L;
 endmodule
 
 
@@ -139,18 +407,37 @@ module pacer (
   // next edge cannot pass again.
   wire       pass_next = !PASS & EN_Q & DONE & lclk_next & (!RUN_Q | since_next == 3'd7);
 
-  always @(posedge CLK or negedge RESET_B)
+  // The divider and since are clocked only on the edges where they change,
+  // and with N = 1 the divider and skip never do.
+  wire divider_clock, since_clock, pass_clock;
+  clock_gate divider_gate (.CLK(CLK), .ENABLE({divider_next, !lclk_next} != {divider, skip}),
+                           .GCLK(divider_clock));
+  clock_gate since_gate (.CLK(CLK), .ENABLE(since_next != since), .GCLK(since_clock));
+  // PASS's gate opens wherever PASS may rise or must fall, and never reads
+  // the hd replica's DONE, which arrives at any phase of CLK.
+  clock_gate pass_gate (.CLK(CLK), .ENABLE(PASS | (EN_Q & lclk_next & (!RUN_Q | since_next == 3'd7))),
+                        .GCLK(pass_clock));
+
+  always @(posedge divider_clock or negedge RESET_B)
     if (!RESET_B) begin
       divider <= 3'd0;
       skip <= 1'b0;
-      PASS <= 1'b0;
-      since <= 3'd0;
     end else begin
       divider <= divider_next;
       skip <= !lclk_next;
-      PASS <= pass_next;
-      since <= since_next;
     end
+
+  always @(posedge since_clock or negedge RESET_B)
+    if (!RESET_B)
+      since <= 3'd0;
+    else
+      since <= since_next;
+
+  always @(posedge pass_clock or negedge RESET_B)
+    if (!RESET_B)
+      PASS <= 1'b0;
+    else
+      PASS <= pass_next;
 
   clock_gate lclk_gate (.CLK(CLK), .ENABLE(LCLK_FLAG), .GCLK(LCLK));
   clock_gate cclk_gate (.CLK(CLK), .ENABLE(PASS), .GCLK(CCLK));
@@ -260,58 +547,6 @@ module quiver_register (
 endmodule
 
 
-module gate_register (
-  input             CLK,
-  input             LCLK_FLAG,
-  input             RESET_B,
-  input             PASS,
-  input      [11:0] CTRL_CODE,
-  input             LOAD,
-  input      [11:0] LOAD_CODE,
-  input             MOVE_UP,
-  input             MOVE_DOWN,
-  input             TAKE,
-  input             GIVE,
-  output reg [11:0] CODE,
-  output reg        OWNER,
-  output            CAN_UP,
-  output            CAN_DOWN,
-  output            FINE_UP,
-  output            FINE_DOWN,
-  output            IN_FLIGHT
-);
-  `include "code_step.vh"
-
-  wire [11:0] up_code = code_up(CODE);
-  wire [11:0] down_code = code_down(CODE);
-  wire        load_ctrl = OWNER & PASS;
-
-  assign CAN_UP = up_code != CODE;
-  assign CAN_DOWN = down_code != CODE;
-  assign FINE_UP = OWNER ? load_ctrl & CAN_UP & (CTRL_CODE == up_code) : MOVE_UP & CAN_UP;
-  assign FINE_DOWN = OWNER ? load_ctrl & CAN_DOWN & (CTRL_CODE == down_code) : MOVE_DOWN & CAN_DOWN;
-  assign IN_FLIGHT = OWNER & (CTRL_CODE != CODE);
-
-  wire [11:0] code_next = OWNER ? (PASS ? CTRL_CODE : CODE)
-                        : LOAD ? LOAD_CODE : MOVE_UP ? up_code : MOVE_DOWN ? down_code : CODE;
-  wire        owner_next = TAKE ? 1'b0 : GIVE ? 1'b1 : OWNER;
-
-  // Under the controller the register is clocked only on CCLK edges and when
-  // the engine takes it back.
-  wire gates_clock;
-  clock_gate gate (.CLK(CLK), .ENABLE(LCLK_FLAG & (!OWNER | PASS | TAKE)), .GCLK(gates_clock));
-
-  always @(posedge gates_clock or negedge RESET_B)
-    if (!RESET_B) begin
-      CODE <= 12'd0;
-      OWNER <= 1'b0;
-    end else begin
-      CODE <= code_next;
-      OWNER <= owner_next;
-    end
-endmodule
-
-
 module capture_flops (
   input      CLK,
   input      CCLK,
@@ -323,6 +558,7 @@ module capture_flops (
   input      BORROW,
   input      MOVED,
   input      LOCKED,
+  input      TAKE,
   input      RUN,
   output reg UP_Q,
   output reg CARRY_Q,
@@ -352,6 +588,9 @@ module capture_flops (
 
   // A request captured on the edge at which a fine move lands is the one that
   // move answers, since the quiver register recentres only after that edge.
+  // The engine takes the register back on a CCLK edge, and LOCKED_Q is
+  // captured low there, so the controller drops RUN even where the engine
+  // locks again within one CCLK period.
   always @(posedge CCLK or negedge RESET_B)
     if (!RESET_B) begin
       UP_Q <= 1'b0;
@@ -363,14 +602,18 @@ module capture_flops (
       UP_Q <= UP;
       CARRY_Q <= (carry_held | CARRY) & !MOVED;
       BORROW_Q <= (borrow_held | BORROW) & !MOVED;
-      LOCKED_Q <= LOCKED;
+      LOCKED_Q <= LOCKED & !TAKE;
       RUN_Q <= RUN;
     end
 endmodule
 
 
-// UP is the decision captured on LCLK, one LCLK period after the comparator
-// fired, and every count of the engine is in LCLK periods.
+// The engine sits in the gated domain. UP is the decision captured on LCLK,
+// one LCLK period after the comparator fired, and every count of the engine
+// is in LCLK periods. It comes out of reset idle and goes on with the charge
+// that the always-on part began, past it where that charge has already
+// ended, or to the fine loop where the saturation timer asked for a
+// re-acquisition.
 module acquisition_engine #(
   parameter TRIAL = 3,
   parameter FINE_PERIOD = 2,
@@ -380,18 +623,14 @@ module acquisition_engine #(
   input             LCLK_FLAG,
   input             RESET_B,
   input             EN_Q,
+  input             RETAINED,
+  input             REACQUIRE,
+  input             CHARGED,
   input             UP,
   input      [4:0]  COUNT,
   input             CARRY,
   input             BORROW,
   input      [11:0] CODE,
-  input             CAN_UP,
-  input             CAN_DOWN,
-  input             OWNER,
-  input             IN_FLIGHT,
-  input             PASS,
-  input             RUN,
-  input             RUN_Q,
   output            LOCKED,
   output            FORCE_ON,
   output            HOLD,
@@ -399,36 +638,43 @@ module acquisition_engine #(
   output            FREEZE,
   output            IDLE,
   output            BOUNDARY,
-  output reg        LOAD,
-  output reg [11:0] LOAD_CODE,
-  output reg        MOVE_UP,
-  output reg        MOVE_DOWN,
-  output reg        TAKE,
-  output            GIVE
+  output            LOAD,
+  output     [11:0] LOAD_CODE,
+  output            MOVE_UP,
+  output            MOVE_DOWN
 );
+  `include "code_step.vh"
+
   localparam IDLE_STATE = 3'd0, CHARGE = 3'd1, SEARCH = 3'd2, FINE = 3'd3,
              BACK = 3'd4, TRACK = 3'd5, LOCK = 3'd6;
 
-  reg [2:0] state, next_state;
-  reg [3:0] timer, next_timer;
-  reg [1:0] bank, next_bank;
-  reg [2:0] level, next_level;
-  reg       run_up, next_run_up, moved, next_moved;
-  reg [3:0] run_length, next_run_length;
-  reg       retained;
-  reg [2:0] saturated;
-  reg       up_last;
+  reg [2:0]  state, next_state;
+  reg [3:0]  timer, next_timer;
+  reg [1:0]  bank, next_bank;
+  reg [2:0]  level, next_level;
+  reg        run_up, next_run_up, moved, next_moved;
+  reg [3:0]  run_length, next_run_length;
+  reg        search_load, step_up, step_down, charge_done;
+  reg [11:0] search_code;
 
   // A count of 26 or more with a low decision, or 5 or less with a high one,
   // asks for no move and counts as in band. With the proportional segment the
   // count can rest on 26 for good, and the lock would then never come.
-  wire       in_band = !CARRY && !BORROW;
-  wire       reversal = UP != up_last;
-  wire       at_rail = (COUNT == 5'd31 && UP) || (COUNT == 5'd0 && !UP);
-  wire       dropout = CODE == 12'hfff && COUNT == 5'd31 && UP;
-  wire       empty = CODE == 12'h000 && COUNT == 5'd0 && !UP;
-  wire       fire = state == LOCK && saturated == 3'd4 && at_rail && !IN_FLIGHT && !dropout && !empty;
-  wire       can_move = UP ? CAN_UP : CAN_DOWN;
+  wire        in_band = !CARRY && !BORROW;
+  wire        dropout = CODE == 12'hfff && COUNT == 5'd31 && UP;
+  wire        empty = CODE == 12'h000 && COUNT == 5'd0 && !UP;
+  wire [11:0] up_code = code_up(CODE);
+  wire [11:0] down_code = code_down(CODE);
+  wire        can_up = up_code != CODE;
+  wire        can_down = down_code != CODE;
+  wire        can_move = UP ? can_up : can_down;
+
+  // A fine move is a load of the next code up or down, which the gate
+  // register takes with its move by 16.
+  assign MOVE_UP = step_up & can_up;
+  assign MOVE_DOWN = step_down & can_down;
+  assign LOAD = search_load | MOVE_UP | MOVE_DOWN;
+  assign LOAD_CODE = MOVE_UP ? up_code : MOVE_DOWN ? down_code : search_code;
 
   assign LOCKED = state == LOCK;
   assign FORCE_ON = state == CHARGE;
@@ -440,9 +686,6 @@ module acquisition_engine #(
   assign HOLD = held(state) || held(next_state);
   assign HOLD_HIGH = next_state == CHARGE || (state == CHARGE && next_state == LOCK);
   assign FREEZE = state == IDLE_STATE;
-  // RUN high against RUN_Q low marks the first CCLK edge after the controller
-  // loaded the code, so a RUN left high from an earlier lock never takes over.
-  assign GIVE = state == LOCK && !OWNER && PASS && RUN && !RUN_Q;
 
   function held;
     input [2:0] which;
@@ -471,39 +714,31 @@ module acquisition_engine #(
     next_run_up = run_up;
     next_moved = moved;
     next_run_length = run_length;
-    LOAD = 1'b0;
-    LOAD_CODE = CODE;
-    MOVE_UP = 1'b0;
-    MOVE_DOWN = 1'b0;
-    TAKE = !EN_Q;
+    search_load = 1'b0;
+    search_code = CODE;
+    step_up = 1'b0;
+    step_down = 1'b0;
+    charge_done = 1'b0;
 
     if (!EN_Q)
       next_state = IDLE_STATE;
     else case (state)
-      IDLE_STATE: begin
-        next_state = CHARGE;
-        next_timer = 4'd0;
-      end
+      IDLE_STATE:
+        if (REACQUIRE || CHARGED)
+          charge_done = 1'b1;
+        else begin
+          next_state = CHARGE;
+          next_timer = 4'd0;
+        end
 
       // every segment on until the first high decision or 16 periods
       CHARGE:
-        if (!UP) begin
-          next_timer = 4'd0;
-          next_moved = 1'b0;
-          next_run_length = 4'd0;
-          if (retained)
-            next_state = FINE;
-          else begin
-            next_state = SEARCH;
-            next_bank = 2'd0;
-            next_level = 3'd2;
-            LOAD = 1'b1;
-            LOAD_CODE = {4'b0011, 8'h00};
-          end
-        end else if (timer == 4'd15) begin
+        if (!UP)
+          charge_done = 1'b1;
+        else if (timer == 4'd15) begin
           next_state = LOCK;
-          LOAD = 1'b1;
-          LOAD_CODE = 12'hfff;
+          search_load = 1'b1;
+          search_code = 12'hfff;
         end else
           next_timer = timer + 4'd1;
 
@@ -513,22 +748,22 @@ module acquisition_engine #(
           next_timer = timer + 4'd1;
         else begin
           next_timer = 4'd0;
-          LOAD = 1'b1;
+          search_load = 1'b1;
           if (UP && (level == 3'd2 || level == 3'd3)) begin
             next_level = level + 3'd1;
-            LOAD_CODE = with_field(CODE, bank, thermometer(level + 3'd1));
+            search_code = with_field(CODE, bank, thermometer(level + 3'd1));
           end else if (!UP && level == 3'd2) begin
             next_level = 3'd1;
-            LOAD_CODE = with_field(CODE, bank, thermometer(3'd1));
+            search_code = with_field(CODE, bank, thermometer(3'd1));
           end else begin
             // keep the highest level judged below
-            LOAD_CODE = with_field(CODE, bank, thermometer(UP ? level : level - 3'd1));
+            search_code = with_field(CODE, bank, thermometer(UP ? level : level - 3'd1));
             if (bank == 2'd2)
               next_state = FINE;
             else begin
               next_bank = bank + 2'd1;
               next_level = 3'd2;
-              LOAD_CODE = with_field(LOAD_CODE, bank + 2'd1, thermometer(3'd2));
+              search_code = with_field(search_code, bank + 2'd1, thermometer(3'd2));
             end
           end
         end
@@ -545,8 +780,8 @@ module acquisition_engine #(
             if (!can_move)
               next_state = LOCK;
             else begin
-              MOVE_UP = UP;
-              MOVE_DOWN = !UP;
+              step_up = UP;
+              step_down = !UP;
               if (run_length != 4'd15)
                 next_run_length = run_length + 4'd1;
             end
@@ -559,17 +794,17 @@ module acquisition_engine #(
 
       // step back against the run, one segment a period
       BACK: begin
-        MOVE_UP = !run_up;
-        MOVE_DOWN = run_up;
+        step_up = !run_up;
+        step_down = run_up;
         next_run_length = run_length - 4'd1;
-        if (run_length == 4'd1 || !(run_up ? CAN_DOWN : CAN_UP))
+        if (run_length == 4'd1 || !(run_up ? can_down : can_up))
           next_state = TRACK;
       end
 
       // quiver register free, fine moves on CARRY and BORROW at the LCLK rate
       TRACK: begin
-        MOVE_UP = CARRY;
-        MOVE_DOWN = BORROW;
+        step_up = CARRY;
+        step_down = BORROW;
         if (dropout || empty)
           next_state = LOCK;
         else if (!in_band)
@@ -580,33 +815,35 @@ module acquisition_engine #(
           next_timer = timer + 4'd1;
       end
 
-      LOCK:
-        if (fire) begin
-          TAKE = 1'b1;
-          next_state = FINE;
-          next_timer = 4'd0;
-          next_moved = 1'b0;
-          next_run_length = 4'd0;
-        end
+      // the lock lasts until the footer turns the domain off or EN falls
+      LOCK: ;
 
       default:
         next_state = IDLE_STATE;
     endcase
+
+    // A re-acquisition and a start with a retained code go on in the fine
+    // loop, and a first start searches.
+    if (charge_done) begin
+      next_timer = 4'd0;
+      next_moved = 1'b0;
+      next_run_length = 4'd0;
+      if (REACQUIRE || RETAINED)
+        next_state = FINE;
+      else begin
+        next_state = SEARCH;
+        next_bank = 2'd0;
+        next_level = 3'd2;
+        search_load = 1'b1;
+        search_code = {4'b0011, 8'h00};
+      end
+    end
   end
 
-  // CCLK edges since the last reversal of the decision
-  wire [2:0] saturated_next = state != LOCK || reversal || fire ? 3'd0
-                            : PASS && saturated != 3'd4 ? saturated + 3'd1 : saturated;
-  wire       retained_next = retained | next_state == LOCK;
-
-  // In lock and in idle the engine's registers keep their values until the
-  // state changes, so their clock stops there and only the saturation
-  // timer's clocks run.
-  wire engine_clock, timer_clock, reversal_clock;
+  // In lock and in idle the registers keep their values, so their clock stops.
+  wire engine_clock;
   wire resting = (state == LOCK || state == IDLE_STATE) && next_state == state;
-  clock_gate engine_gate (.CLK(CLK), .ENABLE(LCLK_FLAG & !resting), .GCLK(engine_clock));
-  clock_gate timer_gate (.CLK(CLK), .ENABLE(LCLK_FLAG & (saturated_next != saturated)), .GCLK(timer_clock));
-  clock_gate reversal_gate (.CLK(CLK), .ENABLE(LCLK_FLAG & reversal), .GCLK(reversal_clock));
+  clock_gate gate (.CLK(CLK), .ENABLE(LCLK_FLAG & !resting), .GCLK(engine_clock));
 
   always @(posedge engine_clock or negedge RESET_B)
     if (!RESET_B) begin
@@ -617,7 +854,6 @@ module acquisition_engine #(
       run_up <= 1'b0;
       moved <= 1'b0;
       run_length <= 4'd0;
-      retained <= 1'b0;
     end else begin
       state <= next_state;
       timer <= next_timer;
@@ -626,18 +862,5 @@ module acquisition_engine #(
       run_up <= next_run_up;
       moved <= next_moved;
       run_length <= next_run_length;
-      retained <= retained_next;
     end
-
-  always @(posedge timer_clock or negedge RESET_B)
-    if (!RESET_B)
-      saturated <= 3'd0;
-    else
-      saturated <= saturated_next;
-
-  always @(posedge reversal_clock or negedge RESET_B)
-    if (!RESET_B)
-      up_last <= 1'b0;
-    else
-      up_last <= UP;
 endmodule

@@ -21,12 +21,26 @@ RIPPLE_GOAL_MV = 5.0
 RIPPLE_PERIODS = 100
 STEADY_PERIODS = 64
 JUDGED_PERIODS = 20
-# flip-flops on clocks that pulse on every LCLK edge, and in all, from the testbench's table of clock nets
-EVERY_EDGE_FLOPS = 9 + 2 + 1
-ALL_FLOPS = 71
+# Clock nets that may pulse on every LCLK edge in steady state: the capture flip-flop of UP with the count's
+# bit 0, the count's upper bits, and the pacer's dividers, which count CLK edges and LCLK edges.
+EVERY_EDGE_NETS = ("clk", "lclk", "count_1", "count_2", "count_3", "count_4", "divider", "since", "launch_0",
+                   "launch_1", "launch_2", "launch_3", "reversal")
+ENGINE_NET = "engine"
+ALL_FLOPS = 76
+# A net outside EVERY_EDGE_NETS opens on a move, a CCLK edge or the timer's count, at most this share of edges.
+GATED_SHARE = 0.25
 # the regulated rows' 3 % window around 0.6 V
 REGULATED_MV = (582.0, 618.0)
 STEP_UP_NS, STEP_DOWN_NS = 30000, 60000
+# a step from the light load that the controller's fine moves cannot follow, larger at ff_hot where they are
+REACQUIRE_NS, REACQUIRE_STOP_NS = 30000, 60000
+REACQUIRE_UA = {"tt": 800, "ss": 800, "ff_hot": 1000, "sf_cold": 800, "fs_hot": 800}
+# A light load that lets the engine lock again within one CCLK period of a take (design review of the engine's
+# power domain, finding 1), and the load back
+DROP_NS, DROP_UA, RISE_NS, DROP_STOP_NS = 20000, 50, 40000, 80000
+DROP_CORNERS = ("tt", "ss")
+# EN falls in the footer's power-up hold and rises again
+GLITCH_EN_NS, GLITCH_OFF_NS, GLITCH_ON_NS = 300, 500, 3000
 EN_OFF_NS, EN_ON_NS = 25000, 35000
 MOVE_NS = 20000
 # about 0.5 mA, in Wq at 0.6 V
@@ -48,7 +62,8 @@ SWEEP_CORNER = "tt"
 MISSES = {name: f"yanlay:miss:control_{name.replace('-', 'minus_').replace('+', 'plus_')}" for name in (
     "startup_ss_ratio_2_500", "startup_ss_ratio_4_500", "startup_ss_ratio_4_1000", "load_step_sf_cold",
     "load_step_ss_ratio_4", "load_step_sf_cold_ratio_2", "load_step_sf_cold_ratio_4", "offset_ss_-10",
-    "offset_ff_hot_-10", "offset_sf_cold_+10", "offset_sf_cold_-10", "offset_fs_hot_+10", "offset_fs_hot_-10")}
+    "offset_ff_hot_-10", "offset_sf_cold_+10", "offset_sf_cold_-10", "offset_fs_hot_+10", "offset_fs_hot_-10",
+    "reacquire_sf_cold")}
 
 
 def case(corner, events, stop_ns, cclk_every=None, seed=1, offset_mv=0.0, replica_ns=None,
@@ -79,6 +94,13 @@ def scenarios():
                                                          offset_mv=offset)
         found[f"wake_{corner}"] = case(corner, controlsim.start_events(500) + [(EN_OFF_NS, "en", 0),
                                                                                 (EN_ON_NS, "en", 1)], 60000)
+        found[f"reacquire_{corner}"] = case(corner, controlsim.start_events(LIGHT_LOAD_UA)
+                                            + [(REACQUIRE_NS, "load_ua", REACQUIRE_UA[corner])], REACQUIRE_STOP_NS)
+        # EN low in the power-up hold of the first EN, and again in that of the wake-up
+        found[f"en_glitch_{corner}"] = case(corner, controlsim.start_events(500)[:-1] + [
+            (GLITCH_EN_NS, "en", 1), (GLITCH_OFF_NS, "en", 0), (GLITCH_ON_NS, "en", 1),
+            (EN_OFF_NS, "en", 0), (EN_ON_NS, "en", 1), (EN_ON_NS + 200, "en", 0), (EN_ON_NS + 2000, "en", 1)],
+            60000)
         # 66 to 104 Wq passes a medium-to-coarse carry at 80 Wq and a fine-to-medium carry at 96 Wq
         found[f"carry_{corner}"] = case(corner, controlsim.start_events(66, "load_wq")
                                         + [(RAMP_NS, "ramp_wq", 104, RAMP_LENGTH_NS)],
@@ -98,6 +120,9 @@ def scenarios():
         found[f"sweep_{step}"] = case(SWEEP_CORNER, controlsim.start_events(66, "load_wq")
                                       + [(RAMP_NS, "ramp_wq", 104, RAMP_LENGTH_NS)], RAMP_NS + RAMP_LENGTH_NS + 10000,
                                       replica_ns=replica, done_phase_ns=phase)
+    for corner in DROP_CORNERS:
+        found[f"drop_{corner}"] = case(corner, controlsim.start_events(300) + [(DROP_NS, "load_ua", DROP_UA),
+                                                                              (RISE_NS, "load_ua", 300)], DROP_STOP_NS)
     for corner, load in MOVE_LOADS_WQ.items():
         # one fine segment more load than the start-up settled on
         found[f"one_move_{corner}"] = case(corner, controlsim.start_events(load, "load_wq")
@@ -135,6 +160,32 @@ def states_after(trace, t_ns):
     return [edge.state for edge in trace.edges if edge.t_ns > t_ns]
 
 
+# the engine rests in lock until the footer turns its domain off
+LOCKED_STATES = {"lock", "hold", "off"}
+
+
+def footer_switches(trace, start=0, end=None):
+    """(t_ns, on) at each edge after start and by end where the footer turns on or off."""
+    end = trace.edges[-1].t_ns if end is None else end
+    return [(edge.t_ns, edge.footer) for previous, edge in zip(trace.edges, trace.edges[1:])
+            if start < edge.t_ns <= end and edge.footer != previous.footer]
+
+
+def check_domain_cycle(trace, start, end):
+    """The footer turns on after start, the engine wakes only after its power-up hold, and the footer is off
+    again by end once the controller owns the gate register. Returns the switches."""
+    switches = footer_switches(trace, start, end)
+    hold = int(trace.parameters["power_up"])
+    assert switches and switches[0][1] == 1, f"{trace.source}: the footer never turns on after {start} ns"
+    assert switches[-1][1] == 0, f"{trace.source}: the footer is still on at {end} ns"
+    for t_ns, on in switches:
+        if on:
+            waking = [edge for edge in trace.edges if t_ns <= edge.t_ns < t_ns + hold * controlsim.CLOCK_PERIOD_NS]
+            assert all(not edge.awake for edge in waking), f"{trace.source}: the engine wakes within the hold"
+    assert trace.at(end).owner
+    return switches
+
+
 # start-up
 @pytest.mark.parametrize("load", START_LOADS_UA)
 @pytest.mark.parametrize("corner", CORNERS)
@@ -147,6 +198,10 @@ def test_startup_settles_within_five_microseconds(traces, corner, load):
     assert figure.startup_us is not None and figure.startup_us <= STARTUP_LIMIT_US
     assert judged.run and judged.owner
     assert judged.code == judged.ctrl_code
+    # the domain was off before EN, powered for the acquisition and off again once the controller took over
+    assert not trace.at(controlsim.ENABLE_NS).footer
+    switches = check_domain_cycle(trace, controlsim.ENABLE_NS, figure.judge_ns)
+    print(f"  footer switched at {switches} ns")
     # the warm state of a steady-state deck, whose quiver count must lie in the lock band unless in dropout
     assert judged.code.text == FULL or 6 <= judged.count <= 25
 
@@ -156,7 +211,7 @@ def test_search_bias_at_ss_locks_once(traces):
     locks = controlsim.rises(trace, "locked", after=controlsim.ENABLE_NS)
     print(f"ss 500 uA: LOCKED rose at {locks} ns over {trace.end_ns} ns")
     assert len(locks) == 1
-    assert set(states_after(trace, locks[0])) == {"lock"}
+    assert set(states_after(trace, locks[0])) <= LOCKED_STATES
 
 
 @pytest.mark.parametrize("load", START_LOADS_UA)
@@ -241,18 +296,28 @@ def test_the_ratio_follows_the_replica(traces):
                      for step in range(SWEEP_STEPS)}
 
 
-def test_few_flops_see_each_lclk_edge_in_steady_state(traces):
+def test_clock_edges_that_reach_each_flop_in_steady_state(traces):
     trace = traces["startup_tt_500"]
     figure = controlsim.startup(trace, controlsim.ENABLE_NS)
     edges = controlsim.periods_after(trace, figure.judge_ns, STEADY_PERIODS)
+    nets = dict(controlsim.clock_nets(trace))
+    counts = controlsim.clock_edges(trace, edges)
+    lclk = sum(edge.lclk for edge in edges)
+    cclk = sum(edge.cclk for edge in edges)
     clocked = [edge.flops for edge in edges if edge.lclk]
-    print(f"flip-flops clocked on each LCLK edge at tt, 0.5 mA, over {STEADY_PERIODS} periods from "
-          f"{figure.judge_ns} ns: least {min(clocked)}, mean {sum(clocked) / len(clocked):.2f}, "
-          f"greatest {max(clocked)}, of {ALL_FLOPS}")
-    assert len(clocked) == STEADY_PERIODS
-    # the pacer's CLK flip-flops, the capture of UP, the count's bit 0 and the launch counter's bit 0
-    assert min(clocked) >= EVERY_EDGE_FLOPS
-    assert sum(clocked) / len(clocked) <= ALL_FLOPS / 4
+    table = ", ".join(f"{name} {counts[name]} x {flops}" for name, flops in nets.items())
+    print(f"clock edges over {STEADY_PERIODS} steady periods at tt, 0.5 mA, from {figure.judge_ns} ns, "
+          f"{lclk} LCLK and {cclk} CCLK edges (net, edges x flip-flops): {table}; flip-flops clocked on each "
+          f"LCLK edge: least {min(clocked)}, mean {sum(clocked) / len(clocked):.2f}, greatest {max(clocked)}, "
+          f"of {sum(nets.values())}")
+    assert sum(nets.values()) == ALL_FLOPS
+    assert lclk == STEADY_PERIODS and counts["lclk"] == STEADY_PERIODS
+    assert counts["cclk"] == cclk > 0
+    # the engine's domain is off, and every other net opens on a move, a CCLK edge or the timer's count
+    assert counts[ENGINE_NET] == 0
+    for name, count in counts.items():
+        if name not in EVERY_EDGE_NETS:
+            assert count <= GATED_SHARE * STEADY_PERIODS, f"{name} is clocked on {count} edges"
 
 
 # dropout and saturation
@@ -263,7 +328,7 @@ def test_dropout_turns_every_segment_on(traces):
     print(f"dropout sf_cold 1.1 mA: {last.vout_mv:.3f} mV with the loop, {forced.edges[-1].vout_mv:.3f} mV "
           f"forced on, code {last.code.text} count {last.count}")
     assert last.code.text == FULL and last.count == controlsim.QUIVER_COUNTS - 1
-    assert len(locks) == 1 and set(states_after(trace, locks[0])) == {"lock"}
+    assert len(locks) == 1 and set(states_after(trace, locks[0])) <= LOCKED_STATES
     assert abs(last.vout_mv - forced.edges[-1].vout_mv) <= 0.5
 
 
@@ -356,6 +421,82 @@ def test_wake_up_keeps_the_codes(traces, corner):
     assert before.owner and before.code == before.ctrl_code
     assert {(edge.code.text, edge.ctrl_code.text) for edge in asleep} == {(before.code.text, before.ctrl_code.text)}
     assert figure.startup_us is not None
+    # the domain sleeps with EN low and powers up again for the wake-up only
+    assert not any(edge.footer for edge in asleep)
+    check_domain_cycle(trace, EN_ON_NS, figure.judge_ns)
+
+
+# the engine's power domain
+@pytest.mark.parametrize("corner", CORNERS)
+def test_footer_is_off_in_steady_state(traces, corner):
+    runs = [f"startup_{corner}_{load}" for load in START_LOADS_UA] + [f"steady_{corner}"]
+    found = {}
+    for name in runs:
+        trace = traces[name]
+        window = trace.edges[-RIPPLE_PERIODS:]
+        found[name] = (sum(edge.footer for edge in window), {edge.state for edge in window})
+    print(f"footer in the last {RIPPLE_PERIODS} periods at {corner} (periods on, states): {found}")
+    assert all(on == 0 and states == {"off"} for on, states in found.values())
+
+
+@pytest.mark.parametrize("name", [listed(f"reacquire_{corner}") for corner in CORNERS])
+def test_reacquisition_from_the_gated_state(traces, name):
+    trace = traces[name]
+    corner = trace.parameters["corner"]
+    before = trace.at(REACQUIRE_NS)
+    takes = [edge.t_ns for earlier, edge in zip(trace.edges, trace.edges[1:])
+             if earlier.owner and not edge.owner and edge.t_ns > REACQUIRE_NS]
+    switches = footer_switches(trace, REACQUIRE_NS)
+    states = [edge.state for edge in trace.edges if edge.t_ns > REACQUIRE_NS]
+    back = controlsim.settle_time(trace, *REGULATED_MV, REACQUIRE_NS, trace.edges[-1].t_ns)
+    print(f"re-acquisition at {corner}, 0.1 to {REACQUIRE_UA[corner] / 1000} mA: taken back at {takes} ns, footer "
+          f"switched at {switches} ns, back in the 3 % window after "
+          f"{'never' if back is None else f'{(back - REACQUIRE_NS) / 1000:.2f} us'}, code {before.code.text} to "
+          f"{trace.edges[-1].code.text}")
+    # the step finds the domain off, the saturation timer takes the register back, and the engine starts in the
+    # fine loop without the charge once its hold has passed
+    assert before.owner and not before.footer
+    assert takes and switches and switches[0][1] == 1 and switches[0][0] - takes[0] == controlsim.CLOCK_PERIOD_NS
+    woken = [state for state in states if state not in ("off", "hold")]
+    assert woken and "charge" not in woken and "search" not in woken
+    check_domain_cycle(trace, REACQUIRE_NS, trace.edges[-1].t_ns)
+    assert back is not None and back <= trace.edges[-1].t_ns - RIPPLE_PERIODS * controlsim.CLOCK_PERIOD_NS
+
+
+@pytest.mark.parametrize("corner", DROP_CORNERS)
+def test_a_quick_lock_after_a_take_is_handed_over(traces, corner):
+    trace = traces[f"drop_{corner}"]
+    takes = [edge.t_ns for earlier, edge in zip(trace.edges, trace.edges[1:])
+             if earlier.owner and not edge.owner and edge.t_ns > DROP_NS]
+    gives = [edge.t_ns for earlier, edge in zip(trace.edges, trace.edges[1:])
+             if not earlier.owner and edge.owner and edge.t_ns > DROP_NS]
+    tail = trace.edges[-RIPPLE_PERIODS:]
+    low, high = min(edge.vmin_mv for edge in tail), max(edge.vmax_mv for edge in tail)
+    print(f"load drop to {DROP_UA} uA and back at {corner}: taken back at {takes} ns, handed over at {gives} ns, "
+          f"VOUT {low:.1f} to {high:.1f} mV over the last {RIPPLE_PERIODS} periods")
+    # every take is answered by a hand-over, and the run ends regulating with the domain off
+    assert len(gives) == len(takes)
+    assert tail[-1].owner and not tail[-1].footer
+    assert REGULATED_MV[0] <= low and high <= REGULATED_MV[1]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_en_low_in_the_power_up_hold(traces, corner):
+    trace = traces[f"en_glitch_{corner}"]
+    first = [edge for edge in trace.edges if GLITCH_EN_NS < edge.t_ns <= GLITCH_ON_NS]
+    second = [edge for edge in trace.edges if EN_ON_NS < edge.t_ns <= EN_ON_NS + 2000]
+    figure = controlsim.startup(trace, GLITCH_ON_NS)
+    wake = controlsim.startup(trace, EN_ON_NS + 2000)
+    print(f"EN low in the power-up hold at {corner}: footer on for {sum(e.footer for e in first)} and "
+          f"{sum(e.footer for e in second)} periods, engine awake for {sum(e.awake for e in first)} and "
+          f"{sum(e.awake for e in second)}, then start-up {figure.startup_us} us and wake-up {wake.startup_us} us")
+    # the footer turns on and off again without the engine waking, and nothing is lost
+    for edges in (first, second):
+        assert any(edge.footer for edge in edges) and not any(edge.awake for edge in edges)
+        assert not edges[-1].footer
+    assert {edge.code.text for edge in second} == {trace.at(EN_OFF_NS).code.text}
+    assert figure.startup_us is not None and figure.startup_us <= STARTUP_LIMIT_US
+    assert wake.startup_us is not None
 
 
 def test_reset_in_the_search_clears_every_register(traces):
@@ -364,7 +505,7 @@ def test_reset_in_the_search_clears_every_register(traces):
     assert cleared and {edge.state for edge in trace.edges if 1000 < edge.t_ns <= 1200} == {"search"}
     for edge in cleared:
         assert (edge.count, edge.code.text, edge.ctrl_code.text, edge.owner, edge.run, edge.locked, edge.state) == \
-            (0, EMPTY, EMPTY, 0, 0, 0, "idle")
+            (0, EMPTY, EMPTY, 0, 0, 0, "off")
     # and the next start-up works
     figure = controlsim.startup(trace, 1500)
     print(f"reset in the search at tt: cleared over {len(cleared)} edges, next start-up {figure.startup_us} us")
@@ -418,6 +559,17 @@ def test_monitor_catches_a_register_left_out_of_reset(tmp_path, patched_copy):
 def test_monitor_catches_a_clock_pulse_cut_short(tmp_path, patched_copy):
     with pytest.raises(controlsim.SimulationError, match="LCLK falls after a high phase of 0.000 ns"):
         run_planted(tmp_path, patched_copy, "ungated_lclk.patch", "steady_ss_ratio_2")
+
+
+def test_monitor_catches_isolation_that_opens_with_the_footer(tmp_path, patched_copy):
+    with pytest.raises(controlsim.SimulationError, match="an X reached the always-on registers"):
+        run_planted(tmp_path, patched_copy, "isolation_with_the_footer.patch", "startup_tt_500")
+
+
+def test_monitor_catches_an_engine_reset_released_with_the_footer(tmp_path, patched_copy):
+    with pytest.raises(controlsim.SimulationError,
+                       match="an X reached the always-on registers|isolation is open with unknown flip-flops"):
+        run_planted(tmp_path, patched_copy, "reset_not_held.patch", "startup_tt_500")
 
 
 def test_check_finds_a_fine_move_without_its_move_by_16(tmp_path, patched_copy):

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases/control/trace"
 VALID = (CASES / "valid.txt").read_text()
 FLAT = dict(load_ua=500.0, array_ua=600.0, en=1, reset_b=1, up=0, count=0, code="731", ctrl_code="731",
-            owner=1, run=1, locked=0, cclk=0, lclk=1, ratio=1, flops=12, state="track")
+            owner=1, run=1, locked=0, cclk=0, lclk=1, ratio=1, flops=12, footer=0, awake=0, clocks="0",
+            state="track")
 
 
 def edited(old, new):
@@ -67,6 +68,8 @@ def test_a_valid_trace_reads_every_field():
         == (1, 1, 1, 1, 1, 0, 0)
     assert charge.state == "charge"
     assert (charge.lclk, charge.ratio, charge.flops) == (1, 1, 31)
+    assert (charge.footer, charge.awake, charge.clocks) == (1, 1, 0x1f)
+    assert (trace.at(500).clocks, trace.at(600).footer, trace.at(600).awake) == (10, 0, 0)
     assert (trace.at(400).lclk, trace.at(400).ratio, trace.at(100).ratio) == (0, 2, 7)
     last = trace.edges[-1]
     assert (last.load_ua, last.count, last.locked, last.state) == (-2.5, 31, 1, "lock")
@@ -96,8 +99,8 @@ def test_a_trace_without_a_final_newline_passes():
     ("", r"is empty"),
     (edited("P wq_um", "Q wq_um"), r":2: unknown line kind 'Q'"),
     (edited("P wq_um 12.70", "P wq_um 12.70 um"), r":2: a P line needs a name and one value"),
-    (edited(" lock\n", "\n"), r":9: an E line needs 20 fields after E, and has 19"),
-    (edited(" lock\n", " lock 1\n"), r":9: an E line needs 20 fields after E, and has 21"),
+    (edited(" lock\n", "\n"), r":9: an E line needs 23 fields after E, and has 22"),
+    (edited(" lock\n", " lock 1\n"), r":9: an E line needs 23 fields after E, and has 24"),
     (edited("END 650", "END 650 ns"), r":10: an END line needs one time"),
     (edited("E 500 598.250", "E 500 5x8.250"), r":8: vout_mv '5x8.250' is not a number"),
     (edited("E 500 598.250 420.500 598.250 500.0", "E 500 598.250 420.500 598.250 nan"),
@@ -105,13 +108,17 @@ def test_a_trace_without_a_final_newline_passes():
     (edited("E 400", "E 4e2"), r":7: t_ns '4e2' is not an integer"),
     (edited("END 650", "END 650.0"), r":10: END time '650.0' is not an integer"),
     (edited("1 1 1 9 f37", "2 1 1 9 f37"), r":7: en '2' is not 0 or 1"),
-    (edited("1 1 0 1 1 2 47 search", "1 1 0 yes 1 2 47 search"), r":8: cclk 'yes' is not 0 or 1"),
-    (edited("1 1 0 1 1 2 47 search", "1 1 0 1 2 2 47 search"), r":8: lclk '2' is not 0 or 1"),
-    (edited(" 1 2 47 search", " 1 0 47 search"), r":8: ratio 0 is outside 1 to 7"),
-    (edited(" 1 2 47 search", " 1 8 47 search"), r":8: ratio 8 is outside 1 to 7"),
-    (edited(" 1 2 47 search", " 1 2.0 47 search"), r":8: ratio '2.0' is not an integer"),
-    (edited(" 1 2 47 search", " 1 2 -1 search"), r":8: flops -1 is negative"),
-    (edited(" 1 2 47 search", " 1 2 x search"), r":8: flops 'x' is not an integer"),
+    (edited("1 1 0 1 1 2 47 1 1 a search", "1 1 0 yes 1 2 47 1 1 a search"), r":8: cclk 'yes' is not 0 or 1"),
+    (edited("1 1 0 1 1 2 47 1 1 a search", "1 1 0 1 2 2 47 1 1 a search"), r":8: lclk '2' is not 0 or 1"),
+    (edited(" 1 2 47 1 1 a search", " 1 0 47 1 1 a search"), r":8: ratio 0 is outside 1 to 7"),
+    (edited(" 1 2 47 1 1 a search", " 1 8 47 1 1 a search"), r":8: ratio 8 is outside 1 to 7"),
+    (edited(" 1 2 47 1 1 a search", " 1 2.0 47 1 1 a search"), r":8: ratio '2.0' is not an integer"),
+    (edited(" 1 2 47 1 1 a search", " 1 2 -1 1 1 a search"), r":8: flops -1 is negative"),
+    (edited(" 1 2 47 1 1 a search", " 1 2 x 1 1 a search"), r":8: flops 'x' is not an integer"),
+    (edited(" 47 1 1 a search", " 47 x 1 a search"), r":8: footer 'x' is not 0 or 1"),
+    (edited(" 47 1 1 a search", " 47 1 2 a search"), r":8: awake '2' is not 0 or 1"),
+    (edited(" 47 1 1 a search", " 47 1 1 g search"), r":8: clocks 'g' is not a hexadecimal mask"),
+    (edited(" 47 1 1 a search", " 47 1 1 -a search"), r":8: clocks '-a' is not a hexadecimal mask"),
     (edited(" 31 731", " 32 731"), r":9: count 32 is outside 0 to 31"),
     (edited(" 5 f37", " -1 f37"), r":6: count -1 is outside 0 to 31"),
     (edited(" 9 f37", " 9.0 f37"), r":7: count '9.0' is not an integer"),
@@ -128,7 +135,7 @@ def test_a_trace_without_a_final_newline_passes():
     (edited("E 600 601.000 597.800 602.100", "E 600 601.000 602.200 602.100"), r":9: vout_mv 601.0 must lie"),
     (edited("END 650\n", ""), r"has no END line"),
     (edited("END 650", "END 599"), r":10: END 599 comes before the last edge at 600"),
-    (VALID + "E 700 601.000 597.800 602.100 500.0 612.0 1 1 1 31 731 731 1 1 1 0 1 1 12 lock\n",
+    (VALID + "E 700 601.000 597.800 602.100 500.0 612.0 1 1 1 31 731 731 1 1 1 0 1 1 12 0 0 0 lock\n",
      r":11: a line after END"),
     (VALID + "\n", r":11: a line after END"),
     ("P corner tt\nEND 100\n", r":2: END comes before any E line"),
@@ -141,6 +148,41 @@ def test_a_trace_without_a_final_newline_passes():
 def test_a_garbled_trace_fails(text, message):
     with pytest.raises(TraceError, match=message):
         controlsim.parse_trace(text, "case")
+
+
+# clock nets
+def clocked(nets, *rows):
+    """A trace with the clock_nets parameter and one edge for each (clocks mask, flops) row."""
+    lines = ["P corner tt", f"P clock_nets {nets}"]
+    for index, (mask, flops) in enumerate(rows, 1):
+        fields = dict(FLAT, vout_mv=600.0, vmin_mv=600.0, vmax_mv=600.0, clocks=mask, flops=flops)
+        lines.append(" ".join(["E", str(100 * index)] + [str(fields[name]) for name in controlsim.FIELDS[1:]]))
+    lines.append(f"END {100 * len(rows)}")
+    return controlsim.parse_trace("\n".join(lines) + "\n", "clocked")
+
+
+def test_clock_nets_count_the_edges_of_each_net():
+    trace = clocked("lclk:2,code:12,engine:18", ("3", 14), ("0", 0), ("1", 2), ("6", 30))
+    assert controlsim.clock_nets(trace) == [("lclk", 2), ("code", 12), ("engine", 18)]
+    assert controlsim.clock_edges(trace, trace.edges) == {"lclk": 2, "code": 2, "engine": 1}
+    assert controlsim.clock_edges(trace, trace.edges[1:3]) == {"lclk": 1, "code": 0, "engine": 0}
+
+
+@pytest.mark.parametrize("nets, rows, message", [
+    (None, [("1", 2)], r"gives no clock_nets parameter"),
+    ("lclk:2,code", [("1", 2)], r"clock net 'code' does not read as NAME:FLOPS"),
+    ("lclk:2,code:x", [("1", 2)], r"clock net 'code:x' does not read as NAME:FLOPS"),
+    ("lclk:2,lclk:3", [("1", 2)], r"clock net lclk is named twice"),
+    ("lclk:2,code:12", [("4", 2)], r"the clocks mask 4 at 100 ns names a net past the 2 listed"),
+    ("lclk:2,code:12", [("3", 13)], r"at 100 ns the clocks mask 3 gives 14 flip-flops and the flops field 13"),
+    ("lclk:2,code:12", [("3", 14), ("2", 14)], r"at 200 ns the clocks mask 2 gives 12 flip-flops"),
+])
+def test_garbled_clock_nets_fail(nets, rows, message):
+    trace = clocked(nets or "lclk:2", *rows)
+    if nets is None:
+        trace = controlsim.Trace({"corner": "tt"}, trace.edges, trace.end_ns, "clocked")
+    with pytest.raises(TraceError, match=message):
+        controlsim.clock_nets(trace)
 
 
 def test_a_missing_trace_file_fails(tmp_path):
@@ -236,7 +278,7 @@ module regulator_tb;
     trace_file = $fopen(trace_name, "w");
     $fdisplay(trace_file, "P corner %0s", corner);
     for (t = 100; t <= 300; t = t + 100)
-      $fdisplay(trace_file, "E %0d 600.000 599.500 600.500 500.0 612.0 1 1 0 %0d %0s 731 1 1 0 0 1 1 12 track",
+      $fdisplay(trace_file, "E %0d 600.000 599.500 600.500 500.0 612.0 1 1 0 %0d %0s 731 1 1 0 0 1 1 12 0 0 0 track",
                 t, t / 100, `CASE_CODE);
     if (SAY_ERROR) $display("ERROR vout left the window");
     if (FAIL) $fatal(1, "stopped");

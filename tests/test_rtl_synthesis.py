@@ -24,13 +24,30 @@ def table(counts):
 
 
 # control blocks
+FAST_BOXES = [RTL / "clock_gate.v", RTL / "isolation.v"]
+FAST_ALLOWED_BOXES = FAST_ALLOWED | {"isolate_low", "isolate_high"}
+
+
 def test_fast_control_maps_to_lvt_cells(tmp_path):
-    counts = lvt_cells([RTL / "fast_control.v"], "fast_control", [RTL], [RTL / "clock_gate.v"], tmp_path / "run")
+    counts = lvt_cells([RTL / "fast_control.v"], "fast_control", [RTL], FAST_BOXES, tmp_path / "run")
     print(f"\nfast_control, {sum(counts.values())} cells\n{table(counts)}")
-    assert disallowed(counts, FAST_ALLOWED) == []
-    # LCLK, CCLK and the gates of the registers that are clocked only when they change
-    assert counts["clock_gate"] == 18
-    assert counts["$_DFF_PN0_"] > 0
+    assert disallowed(counts, FAST_ALLOWED_BOXES) == []
+    assert counts["clock_gate"] == 24
+    assert (counts["isolate_low"], counts["isolate_high"]) == (20, 2)
+    assert counts["$_DFF_PN0_"] == 76
+
+
+@pytest.mark.parametrize("top, flops, gates, isolation", [
+    ("always_on", 58, 23, 22),
+    ("acquisition_engine", 18, 1, 0),
+])
+def test_each_domain_maps_apart(tmp_path, top, flops, gates, isolation):
+    counts = lvt_cells([RTL / "fast_control.v"], top, [RTL], FAST_BOXES, tmp_path / "run")
+    print(f"\n{top}, {sum(counts.values())} cells\n{table(counts)}")
+    assert disallowed(counts, FAST_ALLOWED_BOXES) == []
+    assert counts.get("$_DFF_PN0_", 0) == flops
+    assert counts.get("clock_gate", 0) == gates
+    assert counts.get("isolate_low", 0) + counts.get("isolate_high", 0) == isolation
 
 
 def test_controller_maps_to_hd_cells(tmp_path):
@@ -52,12 +69,13 @@ module controller_tb;
   reg         LOCKED_Q = 1'b0;
   reg  [11:0] CODE_IN = 12'h000;
   wire [11:0] CODE;
-  wire        RUN;
+  wire        RUN, MOVED, MOVED_UP;
   integer     checks = 0;
   integer     errors = 0;
 
   controller dut (.CCLK(CCLK), .RESET_B(RESET_B), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q),
-                  .LOCKED_Q(LOCKED_Q), .CODE_IN(CODE_IN), .CODE(CODE), .RUN(RUN));
+                  .LOCKED_Q(LOCKED_Q), .CODE_IN(CODE_IN), .CODE(CODE), .RUN(RUN), .MOVED(MOVED),
+                  .MOVED_UP(MOVED_UP));
 
   always #50 CCLK = ~CCLK;
 
@@ -70,6 +88,19 @@ module controller_tb;
       if (CODE !== code || RUN !== run) begin
         errors = errors + 1;
         $display("ERROR %0s: CODE %h RUN %b, expected CODE %h RUN %b", step, CODE, RUN, code, run);
+      end
+    end
+  endtask
+
+  task expect_move;
+    input           moved;
+    input           up;
+    input [8*24:1]  step;
+    begin
+      checks = checks + 1;
+      if (MOVED !== moved || (moved && MOVED_UP !== up)) begin
+        errors = errors + 1;
+        $display("ERROR %0s: MOVED %b MOVED_UP %b, expected MOVED %b MOVED_UP %b", step, MOVED, MOVED_UP, moved, up);
       end
     end
   endtask
@@ -91,13 +122,16 @@ module controller_tb;
     RESET_B = 1'b1;
     CODE_IN = 12'h137;
     edge_with(1'b0, 1'b0); expect(12'h000, 1'b0, "waiting for lock");
-    edge_with(1'b1, 1'b0); expect(12'h137, 1'b1, "lock loads CODE_IN");
+    edge_with(1'b1, 1'b0); expect(12'h137, 1'b1, "lock loads CODE_IN"); expect_move(1'b0, 1'b0, "load is no move");
     CODE_IN = 12'hfff;
-    edge_with(1'b1, 1'b1); expect(12'h13f, 1'b1, "carry fills fine");
-    edge_with(1'b1, 1'b0); expect(12'h13f, 1'b1, "no carry holds");
-    edge_with(1'b1, 1'b1); expect(12'h171, 1'b1, "carry into medium");
+    edge_with(1'b1, 1'b1); expect(12'h13f, 1'b1, "carry fills fine"); expect_move(1'b1, 1'b1, "fine move up");
+    edge_with(1'b1, 1'b0); expect(12'h13f, 1'b1, "no carry holds"); expect_move(1'b0, 1'b0, "move loaded");
+    edge_with(1'b1, 1'b1); expect(12'h171, 1'b1, "carry into medium"); expect_move(1'b1, 1'b1, "carry move up");
     edge_with(1'b1, 1'b1); expect(12'h171, 1'b1, "carry after move skipped");
-    edge_with(1'b0, 1'b0); expect(12'h171, 1'b0, "unlock stops");
+    BORROW_Q = 1'b1;
+    edge_with(1'b1, 1'b0); expect(12'h170, 1'b1, "borrow moves down"); expect_move(1'b1, 1'b0, "fine move down");
+    BORROW_Q = 1'b0;
+    edge_with(1'b0, 1'b0); expect(12'h170, 1'b0, "unlock stops"); expect_move(1'b1, 1'b0, "unlock keeps skip");
     $display("DONE checks %0d errors %0d", checks, errors);
     $finish;
   end
@@ -126,7 +160,7 @@ def test_controller_netlist_simulates(tmp_path):
     assert simulation.returncode == 0, simulation.stdout + simulation.stderr
     errors = [line for line in simulation.stdout.splitlines() if line.startswith("ERROR")]
     assert errors == []
-    assert "DONE checks 8 errors 0" in simulation.stdout.splitlines()
+    assert "DONE checks 15 errors 0" in simulation.stdout.splitlines()
 
 
 # lvt check

@@ -19,12 +19,15 @@ CORNERS = ("tt", "ss", "ff_hot", "sf_cold", "fs_hot")
 
 # trace fields
 FIELDS = ("t_ns", "vout_mv", "vmin_mv", "vmax_mv", "load_ua", "array_ua", "en", "reset_b", "up", "count",
-          "code", "ctrl_code", "owner", "run", "locked", "cclk", "lclk", "ratio", "flops", "state")
+          "code", "ctrl_code", "owner", "run", "locked", "cclk", "lclk", "ratio", "flops", "footer", "awake",
+          "clocks", "state")
 MEASURED = ("vout_mv", "vmin_mv", "vmax_mv", "load_ua", "array_ua")
-BITS = ("en", "reset_b", "up", "owner", "run", "locked", "cclk", "lclk")
+BITS = ("en", "reset_b", "up", "owner", "run", "locked", "cclk", "lclk", "footer", "awake")
 # LCLK passes every ratio-th CLK edge
 RATIOS = range(1, 8)
-STATES = ("idle", "charge", "search", "fine", "back", "track", "lock")
+# The engine's states, and off and hold for its domain with the footer off, and with the footer on but the engine
+# held in reset behind its isolation.
+STATES = ("idle", "charge", "search", "fine", "back", "track", "lock", "off", "hold")
 QUIVER_COUNTS = 32
 # segments that each thermometer nibble turns on
 LEVELS = {"0": 0, "1": 1, "3": 2, "7": 3, "f": 4}
@@ -46,6 +49,8 @@ REPLICA_NS = {"tt": 35, "ss": 65, "ff_hot": 20, "sf_cold": 175, "fs_hot": 40}
 
 NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?")
 INTEGER = re.compile(r"[+-]?\d+")
+HEX = re.compile(r"[0-9a-f]+")
+CLOCK_NET = re.compile(r"([a-z][a-z0-9_]*):(\d+)")
 IDENTIFIER = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*")
 COMPILE_ERROR = re.compile(r"(^|: )error:", re.IGNORECASE)
 
@@ -118,6 +123,9 @@ class Edge:
     lclk: int
     ratio: int
     flops: int
+    footer: int
+    awake: int
+    clocks: int
     state: str
 
     @property
@@ -189,6 +197,9 @@ def read_edge(values, where):
     fields["flops"] = integer(given["flops"], "flops", where)
     if fields["flops"] < 0:
         raise TraceError(f"{where}: flops {fields['flops']} is negative")
+    if not HEX.fullmatch(given["clocks"]):
+        raise TraceError(f"{where}: clocks {given['clocks']!r} is not a hexadecimal mask")
+    fields["clocks"] = int(given["clocks"], 16)
     for name in ("code", "ctrl_code"):
         fields[name] = code(given[name], name, where)
     if given["state"] not in STATES:
@@ -248,6 +259,37 @@ def parse_trace(text, source="trace"):
     if end_ns is None:
         raise TraceError(f"{source} has no END line, so the run did not finish")
     return Trace(parameters, edges, end_ns, source)
+
+
+def clock_nets(trace):
+    """(name, flip-flops) of each clock net, in the order of the clocks mask from bit 0, from the clock_nets
+    parameter, and a check that every edge's flops field is the sum over the nets in its mask."""
+    text = trace.parameters.get("clock_nets")
+    if text is None:
+        raise TraceError(f"{trace.source} gives no clock_nets parameter")
+    nets = []
+    for item in text.split(","):
+        match = CLOCK_NET.fullmatch(item)
+        if match is None:
+            raise TraceError(f"{trace.source}: clock net {item!r} does not read as NAME:FLOPS")
+        if match.group(1) in (name for name, _ in nets):
+            raise TraceError(f"{trace.source}: clock net {match.group(1)} is named twice")
+        nets.append((match.group(1), int(match.group(2))))
+    for edge in trace.edges:
+        if edge.clocks >> len(nets):
+            raise TraceError(f"{trace.source}: the clocks mask {edge.clocks:x} at {edge.t_ns} ns names a net past "
+                             f"the {len(nets)} listed")
+        total = sum(flops for index, (_, flops) in enumerate(nets) if edge.clocks >> index & 1)
+        if total != edge.flops:
+            raise TraceError(f"{trace.source}: at {edge.t_ns} ns the clocks mask {edge.clocks:x} gives {total} "
+                             f"flip-flops and the flops field {edge.flops}")
+    return nets
+
+
+def clock_edges(trace, edges):
+    """name -> the number of the given edges on which that clock net pulsed."""
+    nets = clock_nets(trace)
+    return {name: sum(edge.clocks >> index & 1 for edge in edges) for index, (name, _) in enumerate(nets)}
 
 
 def read_trace(path):
@@ -469,7 +511,7 @@ def code_moves(trace, start, end):
 
 
 # states in which the quiver register counts freely
-FREE_STATES = ("track", "lock")
+FREE_STATES = ("track", "lock", "off")
 FINE_WQ = SEGMENT_WQ[2]
 
 
@@ -511,7 +553,7 @@ CCLK_AFTER_RUN = 4
 def sources(root):
     root = Path(root)
     return [root / "tests/rtl/regulator_tb.v", root / "rtl/fast_control.v", root / "rtl/clock_gate.v",
-            root / "rtl/controller.v"]
+            root / "rtl/isolation.v", root / "rtl/controller.v"]
 
 
 def include_dirs(root):

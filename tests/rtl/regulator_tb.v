@@ -6,6 +6,7 @@ module regulator_tb;
   parameter TRIAL = 3;
   parameter FINE_PERIOD = 2;
   parameter STEP_BACK = 1;
+  parameter POWER_UP = 2;
 
   `include "unit_currents.vh"
 
@@ -17,11 +18,54 @@ module regulator_tb;
   localparam integer KIND_RESET_B = 0, KIND_EN = 1, KIND_LOAD_UA = 2, KIND_LOAD_WQ = 3,
                      KIND_RAMP_UA = 4, KIND_RAMP_WQ = 5, KIND_FORCE_ON = 6;
 
-  // flip-flops on each clock net of fast_control, from its register declarations
-  localparam integer FLOPS_CLK = 9, FLOPS_LCLK = 2, FLOPS_COUNT_BIT = 1, FLOPS_LAUNCH_BIT = 1,
-                     FLOPS_START = 1, FLOPS_MONITOR = 5, FLOPS_RATIO = 3, FLOPS_GATES = 13, FLOPS_HELD = 2,
-                     FLOPS_ENGINE = 19, FLOPS_TIMER = 3, FLOPS_REVERSAL = 1,
-                     FLOPS_CCLK = 5;
+  // Clock nets of fast_control, in the order of the trace's clocks mask from
+  // bit 0, and the flip-flops on each from the register declarations. The
+  // last is the engine's.
+  localparam integer CLOCK_NETS = 24;
+
+  function [8*10:1] clock_name;
+    input integer net;
+    case (net)
+      0: clock_name = "clk";
+      1: clock_name = "footer";
+      2: clock_name = "divider";
+      3: clock_name = "since";
+      4: clock_name = "pass";
+      5: clock_name = "launch_0";
+      6: clock_name = "launch_1";
+      7: clock_name = "launch_2";
+      8: clock_name = "launch_3";
+      9: clock_name = "start";
+      10: clock_name = "monitor";
+      11: clock_name = "ratio";
+      12: clock_name = "lclk";
+      13: clock_name = "count_1";
+      14: clock_name = "count_2";
+      15: clock_name = "count_3";
+      16: clock_name = "count_4";
+      17: clock_name = "code";
+      18: clock_name = "owner";
+      19: clock_name = "timer";
+      20: clock_name = "reversal";
+      21: clock_name = "held";
+      22: clock_name = "cclk";
+      default: clock_name = "engine";
+    endcase
+  endfunction
+
+  function integer flops_of;
+    input integer net;
+    case (net)
+      1: flops_of = 4 + POWER_UP;
+      2: flops_of = 4;
+      3, 11, 19: flops_of = 3;
+      10, 22: flops_of = 5;
+      12, 21: flops_of = 2;
+      17: flops_of = 12;
+      23: flops_of = 18;
+      default: flops_of = 1;
+    endcase
+  endfunction
 
   // comparator delay per corner, ns, from the comparator's delay row in signoff run
   real decision_delay [0:4];
@@ -56,22 +100,33 @@ module regulator_tb;
   reg         force_on = 1'b0;
   reg         REPLICA_END = 1'b0;
   wire        DONE, LCLK, CCLK, RUN, LOCKED, UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q, RUN_Q, SEG_P, REPLICA_START;
+  wire        ctrl_moved, ctrl_moved_up;
   wire [3:0]  SEG_C, SEG_M, SEG_F;
   wire [4:0]  SEG_Q;
   wire [11:0] CODE, ctrl_code;
 
-  fast_control #(.TRIAL(TRIAL), .FINE_PERIOD(FINE_PERIOD), .STEP_BACK(STEP_BACK)) dut (
-    .CLK(CLK), .RESET_B(RESET_B), .EN(EN), .UP(UP), .DONE(DONE), .RUN(RUN),
-    .CTRL_CODE(ctrl_code), .REPLICA_END(REPLICA_END), .SEG_C(SEG_C), .SEG_M(SEG_M), .SEG_F(SEG_F),
-    .SEG_Q(SEG_Q), .SEG_P(SEG_P), .CODE(CODE), .LCLK(LCLK), .CCLK(CCLK), .REPLICA_START(REPLICA_START),
-    .UP_Q(UP_Q), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q),
-    .LOCKED_Q(LOCKED_Q), .RUN_Q(RUN_Q), .LOCKED(LOCKED)
+  fast_control #(.TRIAL(TRIAL), .FINE_PERIOD(FINE_PERIOD), .STEP_BACK(STEP_BACK), .POWER_UP(POWER_UP)) dut (
+    .CLK(CLK), .RESET_B(RESET_B), .EN(EN), .UP(UP), .DONE(DONE), .RUN(RUN), .CTRL_CODE(ctrl_code),
+    .CTRL_MOVED(ctrl_moved), .CTRL_MOVED_UP(ctrl_moved_up), .REPLICA_END(REPLICA_END), .SEG_C(SEG_C),
+    .SEG_M(SEG_M), .SEG_F(SEG_F), .SEG_Q(SEG_Q), .SEG_P(SEG_P), .CODE(CODE), .LCLK(LCLK), .CCLK(CCLK),
+    .REPLICA_START(REPLICA_START), .UP_Q(UP_Q), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q), .LOCKED_Q(LOCKED_Q),
+    .RUN_Q(RUN_Q), .LOCKED(LOCKED)
   );
 
   controller ctrl (
     .CCLK(CCLK), .RESET_B(RESET_B), .CARRY_Q(CARRY_Q), .BORROW_Q(BORROW_Q),
-    .LOCKED_Q(LOCKED_Q), .CODE_IN(CODE), .CODE(ctrl_code), .RUN(RUN)
+    .LOCKED_Q(LOCKED_Q), .CODE_IN(CODE), .CODE(ctrl_code), .RUN(RUN), .MOVED(ctrl_moved),
+    .MOVED_UP(ctrl_moved_up)
   );
+
+  // always-on signals that the monitors and the trace read
+  wire        footer_on = dut.always_on.footer_on;
+  wire        awake = dut.always_on.awake;
+  wire        owner = dut.always_on.owner;
+  wire        lclk_flag = dut.always_on.LCLK_FLAG;
+  wire        pass = dut.always_on.pass;
+  wire [4:0]  count = dut.always_on.COUNT;
+  wire [2:0]  ratio = dut.always_on.ratio;
 
   // read the stimulus
   initial begin
@@ -283,59 +338,146 @@ module regulator_tb;
 
   // Ownership. While the engine owns the gate register it changes only as the
   // engine asks, and while the controller owns it only to the controller's code
-  // on a CCLK edge.
-  reg [11:0] expected_code;
-  reg        engine_owned;
+  // on a CCLK edge. A fine move marked for the quiver register's move by 16 is
+  // one step of code_step.vh, and every move of the controller is marked.
+  `include "code_step.vh"
+  reg [11:0] expected_code, code_before;
+  reg        engine_owned, marked_up, marked_down;
   always @(posedge CLK) begin
-    engine_owned = !dut.gates.OWNER;
-    if (!dut.lclk_flag)
+    engine_owned = !owner;
+    code_before = CODE;
+    marked_up = lclk_flag && dut.always_on.fine_up;
+    marked_down = lclk_flag && dut.always_on.fine_down;
+    if (!lclk_flag)
       expected_code = CODE;
     else if (engine_owned)
-      expected_code = dut.engine.LOAD ? dut.engine.LOAD_CODE
-                    : dut.engine.MOVE_UP && dut.gates.CAN_UP ? dut.gates.up_code
-                    : dut.engine.MOVE_DOWN && dut.gates.CAN_DOWN ? dut.gates.down_code : CODE;
+      expected_code = dut.always_on.load ? dut.always_on.load_code : CODE;
     else
-      expected_code = dut.pass ? ctrl_code : CODE;
+      expected_code = pass ? ctrl_code : CODE;
     #0.05;
     if (RESET_B && CODE !== expected_code)
       $display("ERROR at %0d ns the gate register took %03h where the %0s asked for %03h", $rtoi($realtime),
                CODE, engine_owned ? "engine" : "controller", expected_code);
+    if (RESET_B && ((marked_up && CODE !== code_up(code_before)) || (marked_down && CODE !== code_down(code_before))
+                    || (!engine_owned && CODE !== code_before && !marked_up && !marked_down)))
+      $display("ERROR at %0d ns the gate register went from %03h to %03h with the fine move marked %b up and %b down",
+               $rtoi($realtime), code_before, CODE, marked_up, marked_down);
+    if (!thermometers(CODE) || !thermometers(ctrl_code))
+      $display("ERROR at %0d ns a code is no set of thermometers: %03h and %03h", $rtoi($realtime), CODE, ctrl_code);
+  end
+
+  function thermometers;
+    input [11:0] code;
+    integer bank;
+    begin
+      thermometers = 1'b1;
+      for (bank = 0; bank < 3; bank = bank + 1)
+        case (code[4 * bank +: 4])
+          4'b0000, 4'b0001, 4'b0011, 4'b0111, 4'b1111: ;
+          default: thermometers = 1'b0;
+        endcase
+    end
+  endfunction
+
+  // Lost supply. While the footer is off the engine's flip-flops, its clock
+  // gate's latch and its outputs are unknown. In the first CLK period with the
+  // footer on, a reset that is low clears the flip-flops, which a brief high
+  // pulse forced onto the engine's RESET_B lets the RTL's own reset branch do,
+  // since an edge-triggered model has no level-sensitive reset. A reset that is
+  // high there leaves them unknown.
+  reg supply_lost = 1'b1;
+  always @(footer_on)
+    if (footer_on !== 1'b1) begin
+      supply_lost = 1'b1;
+      force dut.engine_out = 22'bx;
+      force dut.engine.state = 3'bx;
+      force dut.engine.timer = 4'bx;
+      force dut.engine.bank = 2'bx;
+      force dut.engine.level = 3'bx;
+      force dut.engine.run_up = 1'bx;
+      force dut.engine.moved = 1'bx;
+      force dut.engine.run_length = 4'bx;
+      force dut.engine.gate.enable_latched = 1'bx;
+    end
+
+  always @(posedge CLK) begin
+    #1;
+    if (supply_lost && footer_on === 1'b1) begin
+      supply_lost = 1'b0;
+      release dut.engine.state;
+      release dut.engine.timer;
+      release dut.engine.bank;
+      release dut.engine.level;
+      release dut.engine.run_up;
+      release dut.engine.moved;
+      release dut.engine.run_length;
+      release dut.engine.gate.enable_latched;
+      if (dut.engine_reset_b === 1'b0) begin
+        force dut.engine_reset_b = 1'b1;
+        #0.001;
+        release dut.engine_reset_b;
+      end
+      release dut.engine_out;
+    end
+  end
+
+  // The engine's flip-flops are known whenever its isolation is open.
+  always @(posedge CLK) begin
+    #0.05;
+    if (awake === 1'b1 && ^{dut.engine.state, dut.engine.timer, dut.engine.bank, dut.engine.level,
+                           dut.engine.run_up, dut.engine.moved, dut.engine.run_length} === 1'bx)
+      $display("ERROR at %0d ns the engine's isolation is open with unknown flip-flops", $rtoi($realtime));
+  end
+
+  // every register of the always-on part
+`define ALWAYS_ON_REGISTERS \
+  dut.always_on.EN_Q, footer_on, dut.always_on.footer.powered, dut.always_on.RETAINED, dut.always_on.REACQUIRE, \
+  dut.always_on.CHARGED, dut.always_on.pacer.divider, dut.always_on.pacer.skip, pass, dut.always_on.pacer.since, \
+  dut.always_on.pacer.launches, REPLICA_START, dut.always_on.pacer.end_first, dut.always_on.pacer.end_second, \
+  dut.always_on.pacer.elapsed, dut.always_on.pacer.ratio_code, dut.always_on.UP_L, count, CODE, owner, \
+  dut.always_on.timer.saturated, dut.always_on.timer.up_last, dut.always_on.capture.carry_held, \
+  dut.always_on.capture.borrow_held, UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q, RUN_Q
+
+  // No X in an always-on register or a segment output once RESET_B is high.
+  always @(posedge CLK) begin
+    #0.05;
+    if (RESET_B && ^{`ALWAYS_ON_REGISTERS, LOCKED, SEG_C, SEG_M, SEG_F, SEG_Q, SEG_P, LCLK, CCLK} === 1'bx)
+      $display("ERROR at %0d ns an X reached the always-on registers or the segments", $rtoi($realtime));
   end
 
   // reset clears every register
   always @(posedge CLK)
-    if (!RESET_B && {dut.en_q, dut.pacer.divider, dut.pacer.skip, dut.pacer.PASS, dut.pacer.since,
-                     dut.pacer.launches, REPLICA_START, dut.pacer.end_first, dut.pacer.end_second,
-                     dut.pacer.elapsed, dut.pacer.ratio_code, dut.quiver.UP_L, dut.count, CODE, dut.gates.OWNER,
-                     dut.capture.carry_held, dut.capture.borrow_held, UP_Q, CARRY_Q, BORROW_Q, LOCKED_Q,
-                     RUN_Q, dut.engine.state, dut.engine.timer, dut.engine.bank, dut.engine.level,
-                     dut.engine.run_up, dut.engine.moved, dut.engine.run_length, dut.engine.retained,
-                     dut.engine.saturated, dut.engine.up_last, ctrl_code, RUN
+    if (!RESET_B && {`ALWAYS_ON_REGISTERS, ctrl_code, RUN
 `ifndef MAPPED_CONTROLLER
-                     , ctrl.skip
+                     , ctrl.skip, ctrl.MOVED_UP
 `endif
                      } !== 0)
       $display("ERROR at %0d ns a register is not clear with RESET_B low", $rtoi($realtime));
 
-  // flip-flops whose clock pulses on this CLK edge
-  integer flops, k;
+  // clock nets that pulse on this CLK edge, and the flip-flops on them
+  reg [CLOCK_NETS-1:0] clocks;
+  integer              flops, net;
   always @(posedge CLK) begin
     #0.05;
-    flops = FLOPS_CLK + (LCLK ? FLOPS_LCLK : 0) + (dut.engine.engine_clock ? FLOPS_ENGINE : 0)
-          + (dut.engine.timer_clock ? FLOPS_TIMER : 0) + (dut.engine.reversal_clock ? FLOPS_REVERSAL : 0)
-          + (dut.gates.gates_clock ? FLOPS_GATES : 0)
-          + (dut.capture.held_clock ? FLOPS_HELD : 0) + (CCLK ? FLOPS_CCLK : 0)
-          + (dut.pacer.launch_clock_start ? FLOPS_START : 0) + (dut.pacer.monitor_clock ? FLOPS_MONITOR : 0)
-          + (dut.pacer.ratio_clock ? FLOPS_RATIO : 0);
-    for (k = 1; k < 5; k = k + 1)
-      flops = flops + (dut.quiver.bit_clock[k] ? FLOPS_COUNT_BIT : 0);
-    for (k = 0; k < 4; k = k + 1)
-      flops = flops + (dut.pacer.launch_clock[k] ? FLOPS_LAUNCH_BIT : 0);
+    clocks = {dut.engine.engine_clock, CCLK, dut.always_on.capture.held_clock, dut.always_on.timer.reversal_clock,
+              dut.always_on.timer.timer_clock, dut.always_on.gates.owner_clock, dut.always_on.gates.code_clock,
+              dut.always_on.quiver.bit_clock,
+              LCLK, dut.always_on.pacer.ratio_clock, dut.always_on.pacer.monitor_clock,
+              dut.always_on.pacer.launch_clock_start, dut.always_on.pacer.launch_clock,
+              dut.always_on.pacer.pass_clock, dut.always_on.pacer.since_clock, dut.always_on.pacer.divider_clock,
+              dut.always_on.footer.control_clock, CLK};
+    flops = 0;
+    for (net = 0; net < CLOCK_NETS; net = net + 1)
+      if (clocks[net] === 1'b1)
+        flops = flops + flops_of(net);
+      else
+        clocks[net] = 1'b0;
   end
 
   // trace, one line per rising CLK edge
-  reg [8*6:1] state_name;
+  reg [8*7:1] state_name;
   real        period_load;
+  integer     listed;
   initial begin
     wait (ready);
     tf = $fopen(trace_file, "w");
@@ -355,12 +497,20 @@ module regulator_tb;
     $fdisplay(tf, "P fine_period %0d", FINE_PERIOD);
     $fdisplay(tf, "P step_back %0d", STEP_BACK);
     $fdisplay(tf, "P unit_ua %.4f", per_wq(corner, 1'b1, VREF));
+    $fdisplay(tf, "P power_up %0d", POWER_UP);
+    $fwrite(tf, "P clock_nets ");
+    for (listed = 0; listed < CLOCK_NETS; listed = listed + 1)
+      $fwrite(tf, "%0s:%0d%0s", clock_name(listed), flops_of(listed), listed == CLOCK_NETS - 1 ? "\n" : ",");
   end
 
   always @(posedge CLK) begin
     period_load = load_ua;
     #0.1;
-    case (dut.engine.state)
+    if (footer_on !== 1'b1)
+      state_name = "off";
+    else if (awake !== 1'b1)
+      state_name = "hold";
+    else case (dut.engine.state)
       3'd0: state_name = "idle";
       3'd1: state_name = "charge";
       3'd2: state_name = "search";
@@ -370,10 +520,10 @@ module regulator_tb;
       3'd6: state_name = "lock";
       default: state_name = "x";
     endcase
-    $fdisplay(tf, "E %0d %.3f %.3f %.3f %.2f %.2f %0d %0d %0d %0d %03h %03h %0d %0d %0d %0d %0d %0d %0d %0s",
+    $fdisplay(tf, "E %0d %.3f %.3f %.3f %.2f %.2f %0d %0d %0d %0d %03h %03h %0d %0d %0d %0d %0d %0d %0d %0d %0d %h %0s",
               $rtoi($realtime - 0.1), vout * 1e3, vmin * 1e3, vmax * 1e3, period_load,
-              array_current(VREF), EN, RESET_B, UP, dut.count, CODE, ctrl_code,
-              dut.gates.OWNER, RUN, LOCKED, CCLK, LCLK, dut.ratio, flops, state_name);
+              array_current(VREF), EN, RESET_B, UP, count, CODE, ctrl_code,
+              owner, RUN, LOCKED, CCLK, LCLK, ratio, flops, footer_on, awake, clocks, state_name);
     vmin = vout;
     vmax = vout;
     if ($realtime >= stop_ns) begin
