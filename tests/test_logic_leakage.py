@@ -1,5 +1,6 @@
 import importlib.util
 import os
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -132,69 +133,171 @@ def test_totals_need_a_figure_for_every_cell():
     assert fast.totals(Counter({"lvt_nand2": 2}), {"lvt_nand2": (1.0, 2.0)}) == (2, 2.0, 4.0)
 
 
-# attribution
-def cell(kind, inputs, outputs):
-    connections = {**{port: [bit] for port, bit in inputs.items()}, **{port: [bit] for port, bit in outputs.items()}}
-    directions = {**{port: "input" for port in inputs}, **{port: "output" for port in outputs}}
-    return {"type": kind, "connections": connections, "port_directions": directions}
+# small netlists
+ALWAYS_ON = "$paramod\\always_on\\POWER_UP=s32'00000000000000000000000000000010"
+FOOTER_CONTROL = "$paramod\\footer_control\\POWER_UP=s32'00000000000000000000000000000010"
+ENGINE = "$paramod$36084605588816775560a76ae84b1565b3ec7454\\acquisition_engine"
+PARTS = [FOOTER_CONTROL, "pacer", "quiver_register", "gate_register", "saturation_timer", "capture_flops"]
+LVT = ["lvt_flop", "lvt_clock_gate", "lvt_nand2", "lvt_nor2", "lvt_inverter_1", "lvt_isolate_low",
+       "lvt_isolate_high", "lvt_footer"]
 
 
-def engine(extra_reader=False):
-    # bits 10 to 12 are the timer, 20 the reversal input, 30 an engine net the timer also reads
-    cells = {f"timer_{i}": cell("lvt_flop", {"CLK": 2, "D": 40 + i, "RESET_B": 3}, {"Q": 10 + i}) for i in range(3)}
-    cells.update({f"next_{i}": cell("lvt_nor2", {"A": 10 + i, "B": 21}, {"Y": 40 + i}) for i in range(3)})
-    cells["reversal"] = cell("lvt_nand2", {"A": 20, "B": 30}, {"Y": 21})
-    cells["state"] = cell("lvt_flop", {"CLK": 2, "D": 31, "RESET_B": 3}, {"Q": 30})
-    cells["decode"] = cell("lvt_inverter_1", {"A": 30}, {"Y": 31})
-    if extra_reader:
-        cells["other"] = cell("lvt_inverter_1", {"A": 21}, {"Y": 50})
-    ports = {"CLK": {"direction": "input", "bits": [2]}, "UP": {"direction": "input", "bits": [20]},
-             "OUT": {"direction": "output", "bits": [31, 50] if extra_reader else [31]}}
-    return {"ports": ports, "cells": cells, "netnames": {"saturated": {"bits": [10, 11, 12]}}}
+def cells(*kinds):
+    return {f"cell_{index}": {"type": kind} for index, kind in enumerate(kinds)}
 
 
-def test_timer_takes_the_cells_that_feed_only_the_timer():
-    module = engine()
-    assert fast.timer_cells(module) == {"timer_0", "timer_1", "timer_2", "next_0", "next_1", "next_2", "reversal"}
-    assert fast.fan_in(module, fast.timer_cells(module)) == {"state"}
+def netlist():
+    # always-on 17 cells (6 flops, 7 clock gates, 3 isolation gates), engine 7 cells (2 flops, 1 clock gate)
+    modules = {kind: {"attributes": {"blackbox": "00000000000000000000000000000001"}, "cells": {}} for kind in LVT}
+    modules.update({wrapper: {"cells": {"gate": {"type": kind}}} for wrapper, kind in fast.WRAPPERS.items()})
+    modules.update({part: {"cells": cells("lvt_flop", "clock_gate")} for part in PARTS})
+    modules[ALWAYS_ON] = {"cells": cells(*PARTS, "isolate_low", "isolate_low", "isolate_high", "lvt_nand2",
+                                         "clock_gate")}
+    modules[ENGINE] = {"cells": cells("lvt_nor2", "lvt_nor2", "lvt_nor2", "lvt_nor2", "lvt_flop", "lvt_flop",
+                                      "clock_gate")}
+    modules["fast_control"] = {"cells": cells(ALWAYS_ON, ENGINE)}
+    return {"modules": modules}
 
 
-def test_a_cell_that_also_feeds_the_engine_stays_in_the_engine():
-    group = fast.timer_cells(engine(extra_reader=True))
-    assert "reversal" not in group
-    assert {"next_0", "timer_0"} <= group
-
-
-def test_engine_without_the_timer_register_fails():
-    module = engine()
-    module["netnames"] = {}
-    with pytest.raises(fast.StudyError, match="no 3-bit register saturated"):
-        fast.timer_cells(module)
-
-
-def test_each_clock_gate_instance_counts_in_the_function_that_holds_it():
-    gated = {"ports": {}, "cells": {"first": cell("clock_gate", {"CLK": 1, "ENABLE": 2}, {"GCLK": 3}),
-                                    "second": cell("\\clock_gate", {"CLK": 1, "ENABLE": 4}, {"GCLK": 5}),
-                                    "flop": cell("lvt_flop", {"CLK": 3, "D": 6, "RESET_B": 7}, {"Q": 6})}}
-    wrapper = {"ports": {}, "cells": {"gate": cell("lvt_clock_gate", {"CLK": 1, "EN": 2}, {"GCLK": 3})}}
-    groups, _, _ = fast.attribute({"modules": {"quiver_register": gated, "clock_gate": wrapper}})
-    assert groups == {"quiver register": Counter({"lvt_clock_gate": 2, "lvt_flop": 1})}
-
-
+# hierarchy
 def test_unknown_module_fails():
     with pytest.raises(fast.StudyError, match="does not place"):
         fast.module_name("divider")
     assert fast.module_name("$paramod$abc\\acquisition_engine") == "acquisition_engine"
 
 
-def test_compares_take_the_port_drivers_and_what_feeds_only_them():
-    module = engine()
-    module["cells"]["flag"] = cell("lvt_nor2", {"A": 31, "B": 60}, {"Y": 61})
-    module["cells"]["flag_input"] = cell("lvt_inverter_1", {"A": 20}, {"Y": 60})
-    module["ports"]["FLAG"] = {"direction": "output", "bits": [61]}
-    assert fast.port_cells(module, ["FLAG"]) == {"flag", "flag_input"}
-    with pytest.raises(fast.StudyError, match="no port MISSING"):
-        fast.port_cells(module, ["MISSING"])
+def test_whole_hierarchy_passes():
+    fast.check_hierarchy(netlist())
+
+
+@pytest.mark.parametrize("name, missing", [("saturation_timer", "saturation_timer"), ("isolate_high", "isolate_high"),
+                                           (ENGINE, "acquisition_engine"), ("fast_control", "fast_control")])
+def test_missing_module_fails(name, missing):
+    design = netlist()
+    del design["modules"][name]
+    with pytest.raises(fast.StudyError, match=f"the netlist has no module {missing}$"):
+        fast.check_hierarchy(design)
+
+
+@pytest.mark.parametrize("kinds, held", [(["lvt_clock_gate", "lvt_inverter_1"], "lvt_clock_gate, lvt_inverter_1"),
+                                         (["lvt_nand2"], "lvt_nand2"), ([], "no cells")])
+def test_wrapper_with_anything_but_its_lvt_cell_fails(kinds, held):
+    design = netlist()
+    design["modules"]["clock_gate"]["cells"] = cells(*kinds)
+    with pytest.raises(fast.StudyError, match=f"the wrapper clock_gate holds {held}, not one lvt_clock_gate"):
+        fast.check_hierarchy(design)
+
+
+@pytest.mark.parametrize("children", [[ALWAYS_ON, ENGINE, "lvt_nor2"], [ALWAYS_ON, ENGINE, "clock_gate"],
+                                      [ALWAYS_ON, ENGINE, "saturation_timer"], [ALWAYS_ON, ALWAYS_ON], [ALWAYS_ON]])
+def test_top_with_anything_besides_the_two_domains_fails(children):
+    design = netlist()
+    design["modules"]["fast_control"]["cells"] = cells(*children)
+    with pytest.raises(fast.StudyError, match="where only always_on and acquisition_engine belong"):
+        fast.check_hierarchy(design)
+
+
+@pytest.mark.parametrize("name, copies", [("pacer", 2), ("pacer", 0), (FOOTER_CONTROL, 2), ("capture_flops", 0)])
+def test_function_module_not_instantiated_once_fails(name, copies):
+    design = netlist()
+    others = [cell for cell in design["modules"][ALWAYS_ON]["cells"].values() if cell["type"] != name]
+    design["modules"][ALWAYS_ON]["cells"] = {f"cell_{index}": cell
+                                             for index, cell in enumerate(others + [{"type": name}] * copies)}
+    with pytest.raises(fast.StudyError, match=re.escape(f"the module {name} is instantiated {copies} times "
+                                                        "under fast_control, not once")):
+        fast.check_hierarchy(design)
+
+
+def test_engine_also_under_always_on_fails():
+    design = netlist()
+    design["modules"][ALWAYS_ON]["cells"]["engine"] = {"type": ENGINE}
+    with pytest.raises(fast.StudyError, match="instantiated 2 times"):
+        fast.check_hierarchy(design)
+
+
+def move_into_the_engine(design, name):
+    for module in (ALWAYS_ON, ENGINE):
+        design["modules"][module]["cells"] = {key: cell for key, cell in design["modules"][module]["cells"].items()
+                                              if cell["type"] != name}
+    design["modules"][ENGINE]["cells"]["moved"] = {"type": name}
+
+
+def test_always_on_function_inside_the_engine_fails():
+    design = netlist()
+    move_into_the_engine(design, "saturation_timer")
+    with pytest.raises(fast.StudyError):
+        fast.check_hierarchy(design)
+        fast.attribute(design)
+
+
+def test_timer_counts_as_always_on_and_is_refused_inside_the_engine():
+    figures = {"lvt_flop": (5.0, 8.0), "lvt_clock_gate": (4.0, 6.0), "lvt_nand2": (1.0, 3.0), "lvt_nor2": (2.0, 2.0),
+               "lvt_isolate_low": (1.0, 2.0), "lvt_isolate_high": (3.0, 4.0), "lvt_footer": (0.25, 0.25)}
+    design = netlist()
+    design["modules"]["saturation_timer"]["cells"] = cells("lvt_flop", "lvt_flop", "lvt_flop", "lvt_nand2",
+                                                           "clock_gate")
+    fast.check_hierarchy(design)
+    lines = fast.report(fast.attribute(design), figures, Counter({"lvt_nor2": 1})).splitlines()
+    assert "| always-on | 20 | 8 | 7 | 3 | 75.0 | 120.0 |" in lines
+    assert "| gated | 7 | 2 | 1 | 0 | 22.0 | 30.0 |" in lines
+    assert "| saturation timer | always-on | 5 | 3 | 1 | 0 | 20.0 | 33.0 |" in lines
+
+    move_into_the_engine(design, "saturation_timer")
+    message = ("the module saturation_timer sits under acquisition_engine, "
+               "but the plan keeps the saturation timer in the always-on domain")
+    with pytest.raises(fast.StudyError, match=message):
+        fast.check_hierarchy(design)
+    with pytest.raises(fast.StudyError, match=message):
+        fast.attribute(design)
+
+
+def test_engine_under_always_on_is_refused_by_domain():
+    names = fast.placed(netlist())
+    with pytest.raises(fast.StudyError, match=re.escape(f"the module {ENGINE} sits under always_on, but the plan "
+                                                        "keeps the acquisition engine in the gated domain")):
+        fast.domains(names, {ALWAYS_ON: {"always-on"}, ENGINE: {"gated", "always-on"}})
+
+
+# attribution
+def test_each_clock_gate_instance_counts_in_the_function_that_holds_it():
+    design = netlist()
+    design["modules"]["quiver_register"]["cells"] = {"first": {"type": "clock_gate"},
+                                                     "second": {"type": "\\clock_gate"},
+                                                     "flop": {"type": "lvt_flop"}}
+    groups = fast.attribute(design)
+    assert groups["quiver register"] == Counter({"lvt_clock_gate": 2, "lvt_flop": 1})
+    assert groups["acquisition engine"]["lvt_clock_gate"] == 1
+    assert groups["saturation timer"]["lvt_clock_gate"] == 1
+
+
+def test_each_isolation_gate_instance_counts_as_an_isolation_gate():
+    groups = fast.attribute(netlist())
+    assert groups["isolation gates"] == Counter({"lvt_isolate_low": 2, "lvt_isolate_high": 1})
+    assert groups[fast.MODULES["always_on"]] == Counter({"lvt_nand2": 1, "lvt_clock_gate": 1})
+
+
+@pytest.mark.parametrize("holder", ["gate_register", ENGINE])
+@pytest.mark.parametrize("kind", ["isolate_low", "lvt_isolate_high"])
+def test_isolation_gate_outside_always_on_fails(holder, kind):
+    design = netlist()
+    design["modules"][holder]["cells"]["stray"] = {"type": kind}
+    with pytest.raises(fast.StudyError, match="holds the isolation gate stray, which belongs in always_on"):
+        fast.attribute(design)
+
+
+def test_function_module_with_a_generic_cell_fails():
+    design = netlist()
+    design["modules"]["pacer"]["cells"]["latch"] = {"type": "$_DLATCH_P_"}
+    with pytest.raises(fast.StudyError, match=r"module pacer keeps the cell latch of type \$_DLATCH_P_, no lvt cell"):
+        fast.attribute(design)
+
+
+def test_domain_sums_take_the_always_on_modules_and_the_engine():
+    figures = {"lvt_flop": (5.0, 8.0), "lvt_clock_gate": (4.0, 6.0), "lvt_nand2": (1.0, 3.0), "lvt_nor2": (2.0, 2.0),
+               "lvt_isolate_low": (1.0, 2.0), "lvt_isolate_high": (3.0, 4.0), "lvt_footer": (0.25, 0.25)}
+    text = fast.report(fast.attribute(netlist()), figures, Counter({"lvt_nor2": 1}))
+    assert "| always-on | 17 | 6 | 7 | 3 | 64.0 | 101.0 |" in text.splitlines()
+    assert "| gated | 7 | 2 | 1 | 0 | 22.0 | 30.0 |" in text.splitlines()
 
 
 def test_flattened_netlist_with_a_foreign_cell_fails():

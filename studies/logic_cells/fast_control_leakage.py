@@ -1,4 +1,4 @@
-"""Leakage of fast_control at ff_hot once Yosys maps it to the lvt cells, split into the always-on part and the
+"""Leakage at ff_hot of fast_control mapped to the lvt cells by Yosys, split into the always-on domain and the
 gated acquisition engine.
 
 Run from the project's root with python3 studies/logic_cells/fast_control_leakage.py, after
@@ -7,6 +7,7 @@ fast_control_leakage.md beside this script.
 """
 
 import json
+import math
 import shutil
 import sys
 from collections import Counter
@@ -24,33 +25,53 @@ VIEWS = ROOT / "views/lvt"
 COMMAND = "python3 studies/logic_cells/fast_control_leakage.py"
 REPORT = HERE / "fast_control_leakage.md"
 NETLIST_JSON = "netlist.json"
+TOP = "fast_control"
 BUDGET_NA = 700.0
+GATED_BUDGET_NA = 50.0
 
-# the plan's always-on functions by the module that holds them; the saturation timer is carved out of the engine
+# functions by the module that holds them
 MODULES = {
+    "always_on": "enable flip-flop, engine's clock gate, early charge, segment outputs and LOCKED",
+    "footer_control": "footer's control",
+    "pacer": "pacer's gating",
     "quiver_register": "quiver register",
     "gate_register": "gate register and owner flip-flop",
+    "saturation_timer": "saturation timer",
     "capture_flops": "capture flip-flops",
-    "pacer": "pacer's gating",
-    "clock_gate": "pacer's gating",
-    "fast_control": "enable flip-flop and segment outputs",
-    "acquisition_engine": "engine",
+    "acquisition_engine": "acquisition engine",
 }
-TIMER = "saturation timer"
-TIMER_REGISTER = "saturated"
-ALWAYS_ON = ("quiver register", "gate register and owner flip-flop", "capture flip-flops", "pacer's gating",
-             TIMER, "enable flip-flop and segment outputs", "footer's control")
-# The isolation gates belong at the engine's boundary, so abc may not take them for plain AND and OR gates.
-KEPT_OUT = ("lvt_isolate_low", "lvt_isolate_high")
-COMPARES = ("FINE_UP", "FINE_DOWN", "IN_FLIGHT", "CAN_UP", "CAN_DOWN")
-# Each instance of the clock gate's wrapper module is one lvt_clock_gate of the function that holds it.
-GATE_MODULE = "clock_gate"
-GATE_CELL = "lvt_clock_gate"
-COMPARE_ROW = "of which the gate register's compares"
-CLOCK_GATE = """module clock_gate (input CLK, input ENABLE, output GCLK);
+ISOLATION = "isolation gates"
+ENGINE = "acquisition_engine"
+ALWAYS_ON, GATED = "always-on", "gated"
+# The plan fixes the domain of each function, and the hierarchy must agree with it.
+ROOTS = {"always_on": ALWAYS_ON, ENGINE: GATED}
+PLANNED = {name: GATED if name == ENGINE else ALWAYS_ON for name in MODULES}
+FUNCTION_DOMAINS = {ISOLATION: ALWAYS_ON, **{MODULES[name]: PLANNED[name] for name in MODULES}}
+ORDER = [MODULES["always_on"], ISOLATION] + [MODULES[name] for name in MODULES if name != "always_on"]
+
+# Each instance of a wrapper module is one lvt cell of the function that holds it. The wrappers stand in for
+# rtl/clock_gate.v and rtl/isolation.v, which Yosys would otherwise map to plain gates.
+WRAPPERS = {"clock_gate": "lvt_clock_gate", "isolate_low": "lvt_isolate_low", "isolate_high": "lvt_isolate_high"}
+WRAPPER_TEXT = """module clock_gate (input CLK, input ENABLE, output GCLK);
   lvt_clock_gate gate (.CLK(CLK), .EN(ENABLE), .GCLK(GCLK));
 endmodule
+
+module isolate_low (input A, input ENABLE, output Y);
+  lvt_isolate_low gate (.A(A), .EN(ENABLE), .Y(Y));
+endmodule
+
+module isolate_high (input A, input ENABLE, output Y);
+  lvt_isolate_high gate (.A(A), .EN(ENABLE), .Y(Y));
+endmodule
 """
+# The isolation gates belong at the engine's boundary, so abc may not take them for plain AND and OR gates.
+KEPT_OUT = ("lvt_isolate_low", "lvt_isolate_high")
+FLOP, CLOCK_GATE = "lvt_flop", "lvt_clock_gate"
+
+# footer
+FOOTER = "lvt_footer"
+CELLS_PER_FOOTER = 132
+CELLS_AT_ONCE = 44
 
 
 class StudyError(RuntimeError):
@@ -63,11 +84,11 @@ def synthesize(library, folder, flatten=False):
     folder = Path(folder)
     shutil.rmtree(folder, ignore_errors=True)
     folder.parent.mkdir(parents=True, exist_ok=True)
-    wrapper = folder.parent / "clock_gate_lvt.v"
-    wrapper.write_text(CLOCK_GATE)
+    wrappers = folder.parent / "wrappers_lvt.v"
+    wrappers.write_text(WRAPPER_TEXT)
     lines = [f'read_liberty -lib "{Path(library).resolve()}"']
-    lines += synthesis.reads([RTL / "fast_control.v", wrapper], [RTL])
-    lines += ["hierarchy -check -top fast_control", "synth -top fast_control" + (" -flatten" if flatten else "")]
+    lines += synthesis.reads([RTL / "fast_control.v", wrappers], [RTL])
+    lines += [f"hierarchy -check -top {TOP}", f"synth -top {TOP}" + (" -flatten" if flatten else "")]
     lines += liberty.mapping(library, KEPT_OUT)
     lines += ["opt_clean -purge", "tee -q -o stat.txt stat", f"write_json {NETLIST_JSON}"]
     synthesis.run_yosys(lines, folder)
@@ -79,118 +100,120 @@ def synthesize(library, folder, flatten=False):
 
 def module_name(name):
     """The RTL module of a Yosys module name, parameterized ones included."""
-    for module in MODULES:
+    for module in [TOP, *MODULES, *WRAPPERS]:
         if name == module or name.endswith("\\" + module) or name.startswith(f"$paramod\\{module}\\"):
             return module
     raise StudyError(f"the netlist holds a module {name} that the study does not place")
 
 
-# attribution
-def loads(module):
-    """bit -> the cells that read it, and the bits that leave through the module's ports."""
-    readers, outputs = {}, set()
-    for port in module["ports"].values():
-        if port["direction"] != "input":
-            outputs.update(bit for bit in port["bits"] if isinstance(bit, int))
-    for name, cell in module["cells"].items():
-        directions = cell.get("port_directions", {})
-        for port, bits in cell["connections"].items():
-            if directions.get(port) == "input":
-                for bit in bits:
-                    if isinstance(bit, int):
-                        readers.setdefault(bit, set()).add(name)
-    return readers, outputs
+# hierarchy
+def placed(design):
+    """Yosys module name -> RTL module, for every module that is not an lvt cell."""
+    return {name: module_name(name) for name, module in design["modules"].items()
+            if not module.get("attributes", {}).get("blackbox") and not name.startswith("lvt_")}
 
 
-def driven(cell):
-    directions = cell.get("port_directions", {})
-    return [bit for port, bits in cell["connections"].items() if directions.get(port) == "output"
-            for bit in bits if isinstance(bit, int)]
+def instance_of(kind, names):
+    """The design's module that a cell of type kind instantiates, or None for an lvt cell."""
+    for name in (kind, kind.lstrip("\\")):
+        if name in names:
+            return name
+    return None
 
 
-def closure(module, group):
-    """group grown by every cell whose outputs feed nothing but the group."""
-    group = set(group)
-    readers, outputs = loads(module)
-    changed = True
-    while changed:
-        changed = False
-        for name, cell in module["cells"].items():
-            if name in group:
+def top_module(design, names):
+    """The one module for the top, holding only the two domains."""
+    tops = [name for name, rtl in names.items() if rtl == TOP]
+    if len(tops) != 1:
+        raise StudyError(f"the netlist holds {len(tops)} modules for {TOP}, not one")
+    top = design["modules"][tops[0]]
+    children = sorted(names.get(instance_of(cell["type"], names), cell["type"]) for cell in top["cells"].values())
+    if children != sorted(ROOTS):
+        raise StudyError(f"the top {TOP} holds {', '.join(children) or 'no cells'}, "
+                         f"where only always_on and {ENGINE} belong")
+    return tops[0]
+
+
+def walk(design, names):
+    """Instances of each module under the top, and the domains that each module sits in."""
+    count, inside = Counter(), {}
+
+    def visit(name, where, path):
+        for cell in design["modules"][name]["cells"].values():
+            child = instance_of(cell["type"], names)
+            if not child:
                 continue
-            out = driven(cell)
-            if out and not outputs & set(out) and all(readers.get(bit) and readers[bit] <= group for bit in out):
-                group.add(name)
-                changed = True
-    return group
+            if child in path:
+                raise StudyError(f"the module {child} instantiates itself through {' > '.join(path)}")
+            count[child] += 1
+            below = where or ROOTS[names[child]]
+            inside.setdefault(child, set()).add(below)
+            visit(child, below, path + [child])
+
+    top = top_module(design, names)
+    visit(top, None, [top])
+    return count, inside
 
 
-def timer_cells(module):
-    """The saturation timer's flip-flops and every cell whose outputs feed nothing but the timer."""
-    bits = set(module["netnames"].get(TIMER_REGISTER, {}).get("bits", []))
-    if len(bits) != 3:
-        raise StudyError(f"the engine has no 3-bit register {TIMER_REGISTER}, so the timer cannot be found")
-    group = {name for name, cell in module["cells"].items()
-             if cell["type"] == "lvt_flop" and set(cell["connections"]["Q"]) <= bits}
-    if len(group) != 3:
-        raise StudyError(f"{len(group)} flip-flops drive {TIMER_REGISTER}, not 3")
-    return closure(module, group)
-
-
-def port_cells(module, ports):
-    """The cells that drive the given output ports and every cell that feeds nothing but them."""
-    bits = set()
-    for port in ports:
-        if port not in module["ports"]:
-            raise StudyError(f"the module has no port {port}")
-        bits.update(bit for bit in module["ports"][port]["bits"] if isinstance(bit, int))
-    group = {name for name, cell in module["cells"].items() if bits & set(driven(cell))}
-    if not group:
-        raise StudyError(f"no cell drives {', '.join(ports)}")
-    return closure(module, group)
-
-
-def fan_in(module, group):
-    """Every cell in the combinational fan-in of group, up to flip-flops and module inputs."""
-    drivers = {bit: name for name, cell in module["cells"].items() for bit in driven(cell)}
-    seen, queue = set(), list(group)
-    while queue:
-        name = queue.pop()
-        cell = module["cells"][name]
-        directions = cell.get("port_directions", {})
-        for port, bits in cell["connections"].items():
-            if directions.get(port) != "input":
-                continue
-            for bit in bits:
-                source = drivers.get(bit)
-                if source and source not in seen and source not in group:
-                    seen.add(source)
-                    if module["cells"][source]["type"] != "lvt_flop":
-                        queue.append(source)
-    return seen
-
-
-def attribute(design):
-    """function -> Counter of cell types, the engine cells that the timer also reads, and the compares."""
-    groups, shared, compares = {}, Counter(), Counter()
-    for name, module in design["modules"].items():
-        if module.get("attributes", {}).get("blackbox") or name.startswith("lvt_") or module_name(name) == GATE_MODULE:
+def domains(names, inside):
+    """Yosys module name -> domain, refused where the hierarchy puts a function outside its planned domain."""
+    placement = {}
+    for name, found in inside.items():
+        rtl = names[name]
+        if rtl in WRAPPERS:
             continue
-        function = MODULES[module_name(name)]
-        cells = module["cells"]
-        timer = timer_cells(module) if function == "engine" else set()
-        for cell_name, cell in cells.items():
-            kind = GATE_CELL if cell["type"].lstrip("\\") == GATE_MODULE else cell["type"]
-            if kind.startswith("$paramod") or kind.lstrip("\\") in MODULES or kind in MODULES:
+        if found != {PLANNED[rtl]}:
+            holder = "always_on" if PLANNED[rtl] == GATED else ENGINE
+            raise StudyError(f"the module {name} sits under {holder}, but the plan keeps "
+                             f"the {MODULES[rtl]} in the {PLANNED[rtl]} domain")
+        placement[name] = PLANNED[rtl]
+    return placement
+
+
+def check_hierarchy(design):
+    """Each function's module once under the top and in its planned domain, each wrapper one lvt cell."""
+    names = placed(design)
+    missing = sorted(set([TOP, *MODULES, *WRAPPERS]) - set(names.values()))
+    if missing:
+        raise StudyError(f"the netlist has no module {', '.join(missing)}")
+    for name, rtl in names.items():
+        if rtl not in WRAPPERS:
+            continue
+        kinds = [cell["type"] for cell in design["modules"][name]["cells"].values()]
+        if kinds != [WRAPPERS[rtl]]:
+            raise StudyError(f"the wrapper {name} holds {', '.join(kinds) or 'no cells'}, "
+                             f"not one {WRAPPERS[rtl]}")
+    count, inside = walk(design, names)
+    for name, rtl in names.items():
+        if rtl in MODULES and count[name] != 1:
+            raise StudyError(f"the module {name} is instantiated {count[name]} times under {TOP}, not once")
+    domains(names, inside)
+
+
+# attribution
+def attribute(design):
+    """function -> Counter of lvt cell types, for the modules reached from the top."""
+    names = placed(design)
+    groups = {}
+    for name in domains(names, walk(design, names)[1]):
+        rtl = names[name]
+        for cell_name, cell in design["modules"][name]["cells"].items():
+            child = instance_of(cell["type"], names)
+            if child and names[child] not in WRAPPERS:
                 continue
+            kind = WRAPPERS[names[child]] if child else cell["type"]
             if not kind.startswith("lvt_"):
                 raise StudyError(f"module {name} keeps the cell {cell_name} of type {kind}, no lvt cell")
-            groups.setdefault(TIMER if cell_name in timer else function, Counter())[kind] += 1
-        if timer:
-            shared.update(cells[cell]["type"] for cell in fan_in(module, timer))
-        if module_name(name) == "gate_register":
-            compares.update(cells[cell]["type"] for cell in port_cells(module, COMPARES))
-    return groups, shared, compares
+            function = ISOLATION if kind in KEPT_OUT else MODULES[rtl]
+            if kind in KEPT_OUT and rtl != "always_on":
+                raise StudyError(f"module {name} holds the isolation gate {cell_name}, which belongs in always_on")
+            groups.setdefault(function, Counter())[kind] += 1
+    return groups
+
+
+def domain(function):
+    """The planned domain, which attribute has matched against the hierarchy."""
+    return FUNCTION_DOMAINS[function]
 
 
 # leakage
@@ -216,61 +239,103 @@ def totals(counts, figures):
 
 
 def flat_counts(design):
-    module = design["modules"].get("fast_control")
+    module = design["modules"].get(TOP)
     if module is None:
-        raise StudyError("the flattened netlist has no module fast_control")
+        raise StudyError(f"the flattened netlist has no module {TOP}")
     counts = Counter(cell["type"] for cell in module["cells"].values())
     foreign = sorted(kind for kind in counts if not kind.startswith("lvt_"))
     if foreign:
-        raise StudyError(f"the flattened fast_control keeps cells of type {', '.join(foreign)}")
+        raise StudyError(f"the flattened {TOP} keeps cells of type {', '.join(foreign)}")
     return counts
 
 
-def report(groups, shared, compares, figures, flat):
-    rows = ["| Function | Domain | Cells | Flip-flops | Mean leakage (nA) | Worst-state leakage (nA) |",
-            "|---|---|---|---|---|---|"]
-    sums = {"always-on": [0, 0.0, 0.0], "engine": [0, 0.0, 0.0]}
-    order = list(ALWAYS_ON) + ["engine"]
-    for function in order:
-        counts = groups.get(function, Counter())
-        count, mean, worst = totals(counts, figures)
-        domain = "engine" if function == "engine" else "always-on"
-        for index, value in enumerate((count, mean, worst)):
-            sums[domain][index] += value
-        rows.append(f"| {function} | {domain} | {count} | {counts.get('lvt_flop', 0)} | {mean:.1f} | {worst:.1f} |")
-        if function == "gate register and owner flip-flop":
-            count, mean, worst = totals(compares, figures)
-            rows.append(f"| {COMPARE_ROW} | always-on | {count} | {compares.get('lvt_flop', 0)} | {mean:.1f} | "
-                        f"{worst:.1f} |")
-    for domain, (count, mean, worst) in sums.items():
-        rows.append(f"| all of the {domain} part | {domain} | {count} | | {mean:.1f} | {worst:.1f} |")
-    share_count, share_mean, share_worst = totals(shared, figures)
+# report
+def row(name, counts, figures, *columns):
+    count, mean, worst = totals(counts, figures)
+    isolation = sum(counts.get(kind, 0) for kind in KEPT_OUT)
+    fields = [name, *columns, count, counts.get(FLOP, 0), counts.get(CLOCK_GATE, 0), isolation,
+              f"{mean:.1f}", f"{worst:.1f}"]
+    return "| " + " | ".join(str(field) for field in fields) + " |"
+
+
+def report(groups, figures, flat):
+    header = "Cells | Flip-flops | Clock gates | Isolation gates | Mean leakage (nA) | Worst-state leakage (nA) |"
+    domains = {ALWAYS_ON: Counter(), GATED: Counter()}
+    for function in ORDER:
+        domains[domain(function)].update(groups.get(function, Counter()))
+    by_domain = ["| Domain | " + header, "|---" * 7 + "|"]
+    by_domain += [row(name, counts, figures) for name, counts in domains.items()]
+    by_function = ["| Function | Domain | " + header, "|---" * 8 + "|"]
+    by_function += [row(function, groups.get(function, Counter()), figures, domain(function)) for function in ORDER]
+
+    _, always_on_mean, always_on_worst = totals(domains[ALWAYS_ON], figures)
+    margin = always_on_mean - BUDGET_NA
+    engine_cells = sum(domains[GATED].values())
+    footers = math.ceil(engine_cells / CELLS_PER_FOOTER)
+    _, off, _ = totals(Counter({FOOTER: footers}), figures)
+    busy_footers = math.ceil(engine_cells / CELLS_AT_ONCE)
+    _, busy_off, _ = totals(Counter({FOOTER: busy_footers}), figures)
+    _, engine_mean, _ = totals(domains[GATED], figures)
+    flat_cells, flat_mean, flat_worst = totals(flat, figures)
+    kept_cells, kept_mean, kept_worst = totals(domains[ALWAYS_ON] + domains[GATED], figures)
+    isolation = groups.get(ISOLATION, Counter())
+
     kinds = sorted({kind for counts in groups.values() for kind in counts})
     mix = ["| Function | " + " | ".join(kinds) + " |", "|---|" + "---|" * len(kinds)]
-    for function in order:
+    for function in ORDER:
         counts = groups.get(function, Counter())
         mix.append(f"| {function} | " + " | ".join(str(counts.get(kind, 0)) for kind in kinds) + " |")
     cells = ["| Cell | Mean at ff_hot (nA) | Worst state at ff_hot (nA) |", "|---|---|---|"]
     cells += [f"| {name} | {mean:.3g} | {worst:.3g} |" for name, (mean, worst) in figures.items()
-              if name in kinds]
-    always_on = sums["always-on"]
-    lines = [f"<!-- generated by studies/logic_cells/fast_control_leakage.py, run as `{COMMAND}` -->",
-             "# Leakage of fast_control at ff_hot", "",
-             "## By function", ""] + rows + [
-             "",
-             f"The always-on part leaks {always_on[1]:.0f} nA with every cell in its mean state and "
-             f"{always_on[2]:.0f} nA with every cell in its worst state, against {BUDGET_NA:.0f} nA in the plan. "
-             f"The timer also reads {share_count} engine cells that feed the engine as well "
-             f"({share_mean:.1f} nA mean, {share_worst:.1f} nA worst), which are counted in the engine. "
-             f"The compares are the cells that drive {', '.join(COMPARES)} and the cells that feed only them, "
-             "and they are counted once, in the gate register's row. The mapping keeps the isolation gates "
-             "out, since they belong at the engine's boundary, which the RTL does not draw yet.",
-             "",
-             f"Flattened, fast_control maps to {totals(flat, figures)[0]} cells that leak "
-             f"{totals(flat, figures)[1]:.0f} nA in their mean states and {totals(flat, figures)[2]:.0f} nA in "
-             f"their worst, against {sum(sums[d][0] for d in sums)} cells with the hierarchy kept, since Yosys "
-             "cannot share or simplify logic across the module boundaries there.",
-             "", "## Cells by function", ""] + mix + ["", "## Figures per cell", ""] + cells + [""]
+              if name in kinds or name == FOOTER]
+
+    lines = [
+        f"<!-- generated by studies/logic_cells/fast_control_leakage.py, run as `{COMMAND}` -->",
+        "# Leakage of fast_control at ff_hot", "",
+        "fast_control has two power domains. The acquisition engine sits behind an NMOS footer that the "
+        "always-on part turns off while EN is low or the controller owns the gate register, and everything "
+        "else, the isolation gates at the engine's outputs included, stays powered. We map fast_control to the "
+        "lvt cells with Yosys, keep its hierarchy so that each module's cells stay apart, and multiply the count "
+        "of each cell by its mean and its worst-state leakage at ff_hot from views/lvt/leakage.csv. "
+        "A module's cells belong to the domain of the module it sits under, always_on or acquisition_engine. "
+        "The plan fixes which functions are always-on, so the study stops where the hierarchy puts a function "
+        "in the other domain, for example the saturation timer inside the engine. "
+        "A cell's mean is the plain mean over its states, not weighted by how long each state lasts, and the "
+        "figures leave out the taps, the wiring and the clock's energy. "
+        f"Every figure here comes from one run, `{COMMAND}`.", "",
+        "## By domain", ""] + by_domain + [
+        "",
+        f"With the footer on, the always-on domain leaks {always_on_mean:.0f} nA with every cell in its mean "
+        f"state and {always_on_worst:.0f} nA with every cell in its worst state. The plan allows "
+        f"{BUDGET_NA:.0f} nA of leakage for the always-on logic (the plan, section Budgets), so the domain is "
+        f"{abs(margin):.0f} nA {'over' if margin > 0 else 'under'} it in the mean states. The engine adds "
+        f"{engine_mean:.0f} nA in its mean states while its footer is on.", "",
+        "## The engine with its footer off", "",
+        "With the footer off, the engine's cells leak only through the footer. The logic cell datasheet "
+        f"(section Footer) gives one footer for {CELLS_AT_ONCE} cells switching at once or for "
+        f"{CELLS_PER_FOOTER} cells in chains of three. We take the second, so the engine's {engine_cells} cells "
+        f"need ceil({engine_cells} / {CELLS_PER_FOOTER}) = {footers} footers. The lvt_footer's off-current at "
+        f"ff_hot is {figures[FOOTER][0]:.3g} nA in views/lvt/leakage.csv, taken with the virtual ground at VDD, "
+        f"so the gated domain leaks {off:.2f} nA against the {GATED_BUDGET_NA:.0f} nA that the plan allows "
+        f"for the gated engine (section Budgets). With one footer per {CELLS_AT_ONCE} cells it would take "
+        f"{busy_footers} footers and {busy_off:.2f} nA.", "",
+        "The isolation gates that read the engine's outputs are counted in the always-on domain, in their "
+        "static states only. With the footer off those inputs are not driven to either rail, and no state of "
+        "the leakage table covers that.", "",
+        "## By function", ""] + by_function + [
+        "",
+        f"The isolation gates are the instances of isolate_low and isolate_high in always_on, "
+        f"{isolation.get('lvt_isolate_low', 0)} holding their output low and "
+        f"{isolation.get('lvt_isolate_high', 0)} holding it high. The mapping keeps lvt_isolate_low and "
+        "lvt_isolate_high out of abc's choice, so these are the only isolation gates in the netlist.", "",
+        "## Flattened", "",
+        f"Flattened, fast_control maps to {flat_cells} cells that leak {flat_mean:.0f} nA in their mean states "
+        f"and {flat_worst:.0f} nA in their worst, against {kept_cells} cells that leak {kept_mean:.0f} nA and "
+        f"{kept_worst:.0f} nA with the hierarchy kept. "
+        "Flattening lets Yosys share and simplify logic across the module boundaries, the boundary between "
+        "the domains included, which the two supplies do not allow, so the flattened figure only shows what "
+        "the hierarchy costs.", "",
+        "## Cells by function", ""] + mix + ["", "## Figures per cell", ""] + cells + [""]
     return "\n".join(lines)
 
 
@@ -280,9 +345,10 @@ def main():
         table = liberty.read_leakage(VIEWS / liberty.LEAKAGE)
         figures = per_cell(table)
         design = synthesize(library, WORK / "run")
-        groups, shared, compares = attribute(design)
+        check_hierarchy(design)
+        groups = attribute(design)
         flat = flat_counts(synthesize(library, WORK / "flat", flatten=True))
-        text = report(groups, shared, compares, figures, flat)
+        text = report(groups, figures, flat)
     except (StudyError, liberty.LibertyError, synthesis.SynthesisError) as error:
         sys.exit(f"fast_control_leakage: {error}")
     REPORT.write_text(text)
