@@ -165,11 +165,11 @@ One reviewer worked through the parts that plan version 4 changed, the leakage a
    * - 4
      - At ss a step from 0.5 to 1 mA fires the saturation timer, and the owner flip-flop hands the gate register to an engine still in reset, which writes an empty code. At wake-up the charge overwrites the retained code.
      - The engine takes the gate register only after power-up, reset release and a copy of the present code, and the charge turns segments on through a driver override.
-     - The engine's power domain, with re-acquisition and wake-up tests that hold the engine's outputs at X while it is off, is not built yet. ``test_wake_up_keeps_the_codes`` keeps both codes at every corner with the engine always powered.
+     - rtl/fast_control.v puts the engine behind the footer's control, with isolation gates, a reset held for POWER_UP CLK periods and the charge as an override that leaves the code untouched. The testbench holds the engine's outputs and flip-flops at X while the footer is off. ``test_wake_up_keeps_the_codes`` keeps both codes at every corner, and ``test_reacquisition_from_the_gated_state`` takes the register back from the gated state at four corners (sf_cold is a listed miss).
    * - 5
      - At ff_hot five long-PMOS flip-flops with a clock buffer draw 1.52 uA at 10 MHz, and the pacer's divider sees every CLK edge, so the always-on logic overruns its dynamic budget by about 2 uA.
      - Only the capture flip-flop, the quiver register and the pacer's divider are clocked on every edge, and the rest sits behind clock gates.
-     - rtl/fast_control.v gates every register but UP_L, the count's bit 0, the launch counter's bit 0 and nine pacer flip-flops on CLK. ``test_few_flops_see_each_lclk_edge_in_steady_state`` counts 13 to 37 of the 71 flip-flops clocked, 17.12 on average, over 64 steady LCLK edges at tt. The fast_control_current row belongs to the lvt layout.
+     - rtl/fast_control.v clocks only EN's synchronizer, UP_L, the count's bit 0, the pacer's since counter and launch counter, and the reversal flip-flop in a dither on every edge, and the engine not at all while its footer is off. ``test_clock_edges_that_reach_each_flop_in_steady_state`` counts 8 to 20 of the 76 flip-flops clocked, 10.75 on average, over 64 steady LCLK edges at tt. The fast_control_current row belongs to the lvt layout.
 
 Review of plan version 5
 ------------------------
@@ -204,6 +204,60 @@ One reviewer worked through the LCLK pipeline and the new lvt flip-flop of plan 
      - At ff_hot the capture flip-flop and the quiver register take 1.8 uA, and the divider and replica overrun the pacer's 1 uA.
      - Only the count's lowest bit is clocked every edge, higher bits when they change, and the replica runs on one edge in sixteen.
      - rtl/fast_control.v gives each upper count bit its own clock gate and launches the replica on one LCLK edge in sixteen. ``test_few_flops_see_each_lclk_edge_in_steady_state`` at tt. The divider is a synchronous counter on CLK. The fast_control_current row belongs to the lvt layout.
+
+Review of the engine's power domain
+-----------------------------------
+
+One reviewer, with the plan and the changed RTL, worked through the limits, errors and mode changes of the engine's power domain: the order of footer, reset and isolation, EN and RESET_B at every point of a power-up, a re-acquisition from the gated state, the hand-over with the engine off, the controller's new MOVED outputs, X from the engine, the early charge and the new clock gates. Findings 1, 2 and 5 rest on the reviewer's Icarus runs and the others on reading. A sweep of 128 runs of EN and RESET_B at eight points of each hold and around a re-acquisition, at tt and at ss with LCLK every second edge, found no further fault. We changed the RTL for eight of the findings and kept the design for two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - No.
+     - Failing case
+     - Fix in the RTL
+     - Test or run
+   * - 1
+     - At ss, with CCLK every 15 CLK periods, a load that falls from 0.3 mA to 50 uA makes the saturation timer take the gate register back at an empty code, and the engine locks again in less than one CCLK period. No CCLK edge captures LOCKED low, the controller keeps RUN high, the hand-over that waits for RUN high against RUN_Q low never comes, and since the timer now runs only under the controller nothing fires again. VOUT falls to 0 V and stays there.
+     - LOCKED_Q is captured low on the CCLK edge at which the engine takes the register back, so the controller drops RUN and loads the new code after the next lock.
+     - ``test_a_quick_lock_after_a_take_is_handed_over`` at tt and ss: one take and one hand-over at tt, two and two at ss, ending at 598.7 to 600.2 and 599.4 to 600.2 mV with the footer off. A scratch run of the same RTL without the low capture ends at ss with the engine locked and VOUT at 0 V.
+   * - 2
+     - The early charge followed UP_L with no memory, so it turned every segment on again whenever VOUT dipped during the power-up hold, and the engine then ran its own charge for at least one more period. With a hold of eight CLK periods at tt and 1 mA the whole array switched on and off with VOUT between 495 and 691 mV.
+     - A CHARGED flip-flop in the footer's control ends the early charge for good at the first high decision, the early charge runs on while the engine is still idle after its reset, and the engine goes past its own charge where CHARGED is set.
+     - The start-ups and wake-ups of ``test_startup_settles_within_five_microseconds`` and ``test_wake_up_keeps_the_codes`` (1.07 to 4.64 us and 1.20 to 3.47 us). Longer holds than POWER_UP = 2 were not run again.
+   * - 3
+     - The timer's fire read the controller's MOVED on every LCLK edge, where the hd controller's outputs need not have settled, and drove the owner flip-flop and the re-acquisition flip-flop through two clock gates that could disagree.
+     - The timer fires only on a CCLK edge, where the pacer's replica has let the controller settle.
+     - RTL structure. The re-acquisition cases of ``test_reacquisition_from_the_gated_state`` and the load steps take the register back on CCLK edges; Icarus has no delays to show the failure itself.
+   * - 4
+     - The early charge was an AND of the owner flip-flop and the re-acquisition flip-flop, which change on the same edge at a take, so a skew between them could pulse every segment's gate driver.
+     - The early charge needs FOOTER_ON, which is still low on the edge of a take, and every other term is steady then.
+     - RTL structure; a zero-delay model shows no glitch either way.
+   * - 5
+     - A re-acquisition starts 3 to 4 CLK periods after the timer fires, after the footer's flip-flop and the hold, where the engine started on the same edge before, so the steps recover about 0.4 us later at tt, ss and sf_cold.
+     - Kept. Turning the footer on ahead of the timer's fourth count would keep the engine powered in many periods that need no re-acquisition.
+     - ``test_load_step_returns_to_the_window``: every case that returned before still returns, and the control logic datasheet gives the new and the old times.
+   * - 6
+     - EN's flip-flop had a clock gate that sampled the asynchronous EN, and PASS's gate read DONE, which arrives at any phase of CLK, so a runt pulse could split the one registered flag that the pacer relies on.
+     - EN's synchronizer is on the free-running CLK, and PASS's gate opens wherever PASS may rise or must fall without reading DONE.
+     - RTL structure; ``test_clock_edges_that_reach_each_flop_in_steady_state`` counts the synchronizer on every edge and PASS on 16 of 64.
+   * - 7
+     - The timer took its reversal from the comparator's UP against UP_L, a second sample of the raw decision outside the capture flip-flop with one more gate path after a decision that comes 11 to 36 ns into the period.
+     - The reversal flip-flop holds the last UP_L and is clocked only when UP_L changes.
+     - RTL structure. It sees every edge while the decision alternates, which ``test_clock_edges_that_reach_each_flop_in_steady_state`` lists among the nets allowed on every edge.
+   * - 8
+     - The engine's reset was released on the same CLK edge on which its clock gate passed its first pulse, a removal race at every power-up.
+     - The engine's clock gate is enabled by AWAKE, so its first pulse comes one CLK edge after the release.
+     - RTL structure; the testbench's monitor of X in the engine's flip-flops while its isolation is open.
+   * - 9
+     - An isolation gate left to synthesis could be mapped with an inverter on the engine's output, which floats while the footer is off and would draw crowbar current at ff_hot.
+     - No change. The isolation gates are instances of isolate_low and isolate_high, black boxes in synthesis that map to lvt_isolate_low and lvt_isolate_high, whose enable cuts the only NMOS path that the floating input could open.
+     - ``test_fast_control_maps_to_lvt_cells`` and ``test_each_domain_maps_apart`` count 20 and 2 isolation cells, all in always_on; the leakage study refuses an isolation gate outside always_on.
+   * - 10
+     - An earlier state of the testbench's model of the lost supply cleared the engine's flip-flops only on an X clock edge inside the hold, so 8 of 40 wake-ups with LCLK every 3 to 6 CLK edges reported unknown flip-flops, and a design that relied on that edge would have passed.
+     - The testbench now lets the engine's own reset branch clear its flip-flops in the first period with the footer on, and only where the reset is low.
+     - ``test_monitor_catches_an_engine_reset_released_with_the_footer`` and ``test_monitor_catches_isolation_that_opens_with_the_footer`` plant both faults and the monitors fail the runs; the reviewer's 40 wake-ups pass with the new model.
 
 Switch currents used in the checks
 ----------------------------------

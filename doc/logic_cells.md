@@ -111,7 +111,7 @@ Two short devices in series are no substitute for one long device. They cut the 
 
 Every PMOS of every cell stays at 1 um, the longest length of the sweep. The flip-flop meets lvt_flop_leakage there with 8.43 nA, and misses lvt_flop_timing at ss (51.9 ns on the schematic, 97.8 ns extracted) and at sf_cold (165 ns, 319 ns extracted).
 
-Shorter lengths buy speed with leakage that the block has no room for. The estimate of fast_control below puts its always-on part at 1.08 uA with every cell at 1 um (0.77 uA before the pacer of plan version 5), already over the plan's 0.7 uA, and the plan asks for about 1 um wherever the block's leakage study shows no room (the plan, section Leakage at ff_hot). At 0.7 um the inverter and the NAND2 switch about twice as fast at sf_cold, but they leak 2.5 times as much, and most of the always-on cells are such gates. For the flip-flop, 0.9 um meets the leakage row with 10.7 nA and meets the timing at ss on the schematic (45.5 ns), but the extracted flop at 0.9 um still takes 85.9 ns at ss (attempt 4 below), so it meets no row that 1 um misses. No length that keeps the leakage row comes near 50 ns at sf_cold, since 0.8 um still needs 118 ns on the schematic. So lvt_flop_timing stays listed as missed at ss and sf_cold with its figures, and the attempts below record what the lengths can and can't do.
+Shorter lengths buy speed with leakage that the block has no room for. The estimate of fast_control below puts its always-on part at 0.95 uA with every cell at 1 um, already over the plan's 0.7 uA, and the plan asks for about 1 um wherever the block's leakage study shows no room (the plan, section Leakage at ff_hot). At 0.7 um the inverter and the NAND2 switch about twice as fast at sf_cold, but they leak 2.5 times as much, and most of the always-on cells are such gates. For the flip-flop, 0.9 um meets the leakage row with 10.7 nA and meets the timing at ss on the schematic (45.5 ns), but the extracted flop at 0.9 um still takes 85.9 ns at ss (attempt 4 below), so it meets no row that 1 um misses. No length that keeps the leakage row comes near 50 ns at sf_cold, since 0.8 um still needs 118 ns on the schematic. So lvt_flop_timing stays listed as missed at ss and sf_cold with its figures, and the attempts below record what the lengths can and can't do.
 
 ### What these figures leave out
 
@@ -157,7 +157,7 @@ Shortening the stacks pays for itself in speed but costs leakage four times over
 
 ### Choice
 
-We keep every PMOS of the flop and the clock gate at 1 um, the reference. Attempts 5 and 6 keep the leakage row and buy 19 to 26 % at ss and sf_cold, which still leaves the row missed by 1.5 to 4.7 times, and they raise the flop's worst-state leakage from 8.43 nA to 13.1 and 14.2 nA. The always-on part of fast_control already leaks more than the plan's 0.7 uA with its 34 flip-flops at 1 um (section Leakage of fast_control), so we don't spend leakage on a speed-up that doesn't meet the row, as the plan asks (the plan, section Own lvt logic). The timing at ss and sf_cold needs another flop structure, or a slower lvt clock at those corners, and the cell set as built has neither.
+We keep every PMOS of the flop and the clock gate at 1 um, the reference. Attempts 5 and 6 keep the leakage row and buy 19 to 26 % at ss and sf_cold, which still leaves the row missed by 1.5 to 4.7 times, and they raise the flop's worst-state leakage from 8.43 nA to 13.1 and 14.2 nA. The always-on part of fast_control already leaks more than the plan's 0.7 uA with its 58 flip-flops at 1 um (section Leakage of fast_control), so we don't spend leakage on a speed-up that doesn't meet the row, as the plan asks (the plan, section Own lvt logic). The timing at ss and sf_cold needs another flop structure, or a slower lvt clock at those corners, and the cell set as built has neither.
 
 ### Not met
 
@@ -345,97 +345,26 @@ The Verilog models keep the cells' port order and carry the supply ports only wh
 
 ## Leakage of fast_control
 
-We map rtl/fast_control.v to the lvt cells with the hierarchy kept (`synth -top fast_control`, then the mapping above), with rtl/clock_gate.v replaced by a wrapper around lvt_clock_gate and the isolation gates kept out of the mapping, since they belong at the engine's boundary. Each RTL module then keeps its own cells, and each instance of the clock gate counts as one lvt_clock_gate of the module that holds it. The quiver register, the gate register with its owner flip-flop, the capture flip-flops and the pacer (with the LCLK and CCLK gates and the replica monitor) are whole modules. The saturation timer is inside the acquisition engine, so we carve it out of the engine's mapped netlist. It is the three flip-flops of `saturated`, their clock gate and every cell whose outputs feed nothing but the timer. The reversal flip-flop up_last has its own clock gate, which the engine's cells read too, so it stays in the engine with the other 79 cells that the timer reads and that also feed the engine (86 nA mean). The top module's enable flip-flop and the segment output gating are counted as always-on, since they drive the gate drivers in steady state. The footer's control is not in the RTL yet and counts nothing. Each count is multiplied by the cell's leakage at ff_hot, with every cell in its mean state and with every cell in its worst state. The run is `python3 studies/logic_cells/fast_control_leakage.py`, which writes studies/logic_cells/fast_control_leakage.md.
+fast_control has two power domains, the always-on part and the acquisition engine behind its footer (control logic datasheet, section Power domains). We map rtl/fast_control.v to the lvt cells with the hierarchy kept (`synth -top fast_control`, then the mapping above), with rtl/clock_gate.v and rtl/isolation.v replaced by wrappers around lvt_clock_gate, lvt_isolate_low and lvt_isolate_high, and the isolation cells kept out of ABC's choice. Each RTL module then keeps its own cells, each wrapper instance counts as one cell of the module that holds it, and each module takes the domain that it sits under in the hierarchy. The study stops where that domain is not the one the plan gives the function. Each count is multiplied by the cell's leakage at ff_hot, with every cell in its mean state and with every cell in its worst state. The run is `python3 studies/logic_cells/fast_control_leakage.py`, which writes studies/logic_cells/fast_control_leakage.md.
 
 | Function | Domain | Cells | Flip-flops | Mean (nA) | Worst state (nA) |
 |---|---|---|---|---|---|
+| enable flip-flop, engine's clock gate, early charge, segment outputs and LOCKED | always-on | 66 | 1 | 68 | 125 |
+| isolation gates | always-on | 22 | 0 | 44 | 70 |
+| footer's control | always-on | 55 | 6 | 79 | 144 |
+| pacer | always-on | 183 | 21 | 309 | 528 |
 | quiver register | always-on | 135 | 6 | 166 | 288 |
-| gate register and owner flip-flop | always-on | 479 | 13 | 491 | 914 |
-| of which the compares | always-on | 174 | 0 | 156 | 309 |
-| capture flip-flops | always-on | 26 | 7 | 59 | 95 |
-| pacer's gating | always-on | 168 | 21 | 283 | 481 |
-| saturation timer | always-on | 27 | 3 | 42 | 73 |
-| enable flip-flop and segment outputs | always-on | 40 | 1 | 42 | 69 |
-| footer's control | always-on | 0 | 0 | 0 | 0 |
-| always-on part | always-on | 875 | 51 | 1082 | 1920 |
-| engine | engine | 607 | 20 | 636 | 1221 |
+| gate register and owner flip-flop | always-on | 79 | 13 | 134 | 282 |
+| saturation timer | always-on | 69 | 4 | 87 | 164 |
+| capture flip-flops | always-on | 28 | 7 | 61 | 98 |
+| always-on part | always-on | 637 | 58 | 949 | 1699 |
+| engine | gated | 697 | 18 | 706 | 1343 |
 
-The always-on part leaks 1.08 uA with its cells in their mean states and 1.92 uA with all of them in their worst, against the 0.7 uA of the plan (the plan, section Budgets), so the mean is about 55 % over. The gate register holds 45 % of it, and only 13 of its 479 cells are flip-flops. Its compares alone (the cells that drive FINE_UP, FINE_DOWN, IN_FLIGHT, CAN_UP and CAN_DOWN, and those that feed only them) leak 156 nA, which agrees with the plan's note that they are the first place to save (the plan, section Leakage at ff_hot). The pacer comes next with 26 %. Its LCLK divider, the replica monitor and the launch counter of plan version 5 took it from 4 flip-flops and 45 nA to 21 flip-flops and 283 nA, and the control logic datasheet gives the RTL. Most of the always-on leakage sits in NOR2 and inverter cells, because ABC's area mapper builds nearly everything from NOR2.
+The always-on part leaks 0.95 uA with its cells in their mean states and 1.70 uA with all of them in their worst, against the 0.7 uA of the plan (the plan, section Budgets), so the mean is about 36 % over. With the engine always powered and the gate register's compares in place it was 1.08 uA. The gate register took 491 nA then and takes 134 nA now, since the engine computes the fine steps and the controller tells the register which move its code makes. The pacer is now the largest part with a third of the total, from its 21 flip-flops and 12 clock gates, and the quiver register comes next. Most of the rest sits in NOR2 and inverter cells, because ABC's area mapper builds nearly everything from NOR2.
 
-Flattened, fast_control maps to 1,362 cells (1,615 nA mean), against 1,482 with the hierarchy kept. Yosys cannot optimize across the module boundaries, so the split overstates both parts by about a tenth. The estimate leaves out the isolation gates, the footer and the taps, since the RTL has none of them yet. It also leaves out wiring and the clock's energy, and the mean state is a plain mean over the states, not weighted by how long each state lasts.
+With its footer off the engine leaks only through the footer. At one lvt_footer for 132 cells in chains (section Footer) its 697 cells need six footers, which leak 1.6 nA at ff_hot, against the plan's 50 nA for the gated engine. With one footer for 44 cells it would be 16 footers and 4.2 nA. The isolation gates are counted in their static states only. With the footer off their inputs from the engine sit at neither rail, which no state of the leakage table covers.
 
-## A counter mapped to the lvt cells
-
-We test the cell set as a whole on a small synchronous module. It is a 5-bit up/down counter that saturates at 0
-and 31, with inputs CLK, RESET_B (asynchronous, active low) and UP, and the output COUNT[4:0]
-(tests/cases/lvt_counter/counter.v). Yosys maps it to the lvt cells, and we then run the mapped netlist twice
-on the same stimulus. Icarus runs it on the cells' Verilog models, and ngspice runs it on the cells' schematics
-from yanlay.logic. The two runs must give the same COUNT in every one of the 64 CLK periods.
-
-### Mapping
-
-yanlay/cosim.py reads the function-only Liberty file of the lvt cells and runs `synth`, `dfflibmap` and
-`abc -liberty`. We give abc the mapping script that the Liberty file names in its header, because abc's default
-script ends in `&nf` and crashes on a library without a buffer. The clock gate, the two isolation cells, the
-footer and the tap are kept out of the mapping. The isolation cells compute AND and OR-NOT, so abc would use them
-as plain gates, but they belong at power-domain boundaries. After the mapping the flow fails if any cell other
-than the inverters, NAND2, NOR2, mux2 and the flop remains, if a pin or port sits on a constant, or if a net has
-no driver or two. The lvt set has no tie cell, and we do not wire a gate input straight to a rail, so a design
-that needs a constant stops the flow. The counter needs none.
-
-| cell | count |
-|---|---|
-| lvt_flop | 5 |
-| lvt_inverter_1 | 16 |
-| lvt_nand2 | 8 |
-| lvt_nor2 | 36 |
-| total | 65 |
-
-The Liberty areas add up to 822.0 um2. Most of the logic went to NOR2 gates. The Liberty file gives NAND2 and
-NOR2 the same area and carries no timing, so abc had no reason to prefer the NAND2, whose pull-up does not stack
-the 1 um PMOS devices.
-
-A converter writes the mapped netlist as a SPICE subcircuit with one instance line per cell and the rails VGND,
-VNB, VPB and VPWR on every instance. It takes each cell's port order from the cell's `.subckt` line and fails on a
-cell that the library does not define or on a pin that does not match the cell's ports.
-
-### Stimulus
-
-The clock runs at 10 MHz for 64 periods, and RESET_B is low from the start until 150 ns. After the reset UP
-stays low for two edges, so the counter holds at 0. It then stays high for 33 edges, so the counter climbs to 31
-and holds there for two edges, and it ends with 10 edges down, 3 up and 14 down. The run so reaches both
-saturations. Period p ends at the rising edge at (p + 1) x 100 ns, and
-we read COUNT 1 ns before that edge. In ngspice each bit is compared with VDD/2 at that instant.
-
-In ngspice CLK and RESET_B come straight from sources with 1 ns edges. UP comes from a source through a pair of
-lvt_inverter_1 into an lvt_flop on the same clock, so at every corner it changes one clock-to-Q after an edge,
-as an input from the surrounding logic would. In Icarus UP changes 1 ns after the edge. Each COUNT bit drives two
-lvt_inverter_1 as its load. Each ngspice run has its own folder and one thread.
-
-Icarus also runs the RTL on the same stimulus, and its COUNT must agree with the mapped netlist's before the
-ngspice runs start. It does in all 64 periods.
-
-### Results
-
-The figures come from `python3 -m yanlay.cosim build/cosim`, and `tests/test_lvt_mapping.py` makes the same runs.
-The settling columns give the latest VDD/2 crossing of any COUNT bit, and of the D input of any counter flop,
-after the rising edge that opens a period.
-
-| corner | VDD (V) | temp (C) | result | last COUNT crossing after the edge | last D crossing after the edge | run time |
-|---|---|---|---|---|---|---|
-| tt | 0.70 | 27 | matches Icarus in all 64 periods | 11.8 ns | 56.1 ns | 35 s |
-| sf_cold | 0.665 | 0 | first differs in period 4, Icarus COUNT 1, ngspice COUNT 0 | 75.7 ns | 92.7 ns | 34 s |
-
-At tt the latest D input settles 56.1 ns after its edge, which leaves about 44 ns of the period for the flop's
-setup. At sf_cold the cells are too slow for 10 MHz. In period 4 UP has just gone high, and the D input of
-COUNT_0 crosses VDD/2 34.8 ns after the edge that should have taken it. COUNT_0 then rises 76.7 ns after the
-sample, one edge late. From there on the ngspice trace no longer follows Icarus. The sf_cold test is marked as an
-expected failure, and it turns into a failure once the counter runs clean at sf_cold.
-
-### Not run
-
-We ran only tt and sf_cold, the typical corner and the slowest. The runs use the cells' schematics, not their extracted
-layouts, and the Liberty file has no timing, so the mapping does not weigh the speed of NAND2 against NOR2.
+Flattened, fast_control maps to 1,268 cells (1,596 nA mean), against 1,334 with the hierarchy kept. Flattening lets Yosys share logic across the boundary between the domains, which the two supplies do not allow, so the figure with the hierarchy kept is the one that counts. The estimate leaves out the footer's own area, the taps, wiring and the clock's energy, and the mean state is a plain mean over the states, not weighted by how long each state lasts.
 
 ## Not met or not done
 
@@ -443,7 +372,7 @@ layouts, and the Liberty file has no timing, so the mapping does not weigh the s
 |---|---|
 | lvt_flop_timing | missed at ss (97.8 ns) and sf_cold (319 ns) against 50 ns, listed in signoff/pending with the best attempt's figures |
 | the mapped counter at sf_cold | differs from Icarus from period 4, a listed miss (yanlay:miss:lvt_counter_sf_cold) |
-| always-on leakage of fast_control | 1.08 uA mean and 1.92 uA in the worst states against the plan's 0.7 uA, before the smaller always-on part that the power-domain work brings |
+| always-on leakage of fast_control | 0.95 uA mean and 1.70 uA in the worst states against the plan's 0.7 uA, with the engine in its power domain and the gate register without compares; the pacer and the quiver register hold most of the rest |
 | lvt_tap in signoff's LVS | open as a row of the tool, with `make check-tap` in its place |
 | characterisation in CI | lvt_logic and lvt_footer run with `signoff sim` only, since `signoff run` leaves out benches that no row uses |
 | routing in rows | only the OpenROAD smoke run above, with OpenROAD's placement and no power grid; the rows, the footer's use and the engine's rows with own taps are still to come (yanlay:todo:engine_footer) |
