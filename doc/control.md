@@ -59,7 +59,7 @@ The footer is on while EN is high and the engine owns the gate register. It turn
 | REACQUIRE | the saturation timer took the gate register back, so the engine starts in the fine loop without a charge |
 | CHARGED | the charge that always_on started has ended at a high decision |
 
-While AWAKE is low the engine is held in reset (ENGINE_RESET_B low) and its clock is stopped, and every signal from the engine into always_on passes an isolation gate that holds its idle value. On the way up the footer turns on, the engine stays in reset for POWER_UP = 2 CLK periods, and then its reset is released and its isolation opens on the same edge. Its clock starts on the edge after, so the release never races a clock edge. On the way down AWAKE falls first and the footer opens one CLK period later. The engine keeps no code of its own. It reads the gate register's code, which always_on drives while the engine is off, so its view of the code is current when its isolation opens, and it can load the gate register only from then on.
+While AWAKE is low the engine is held in reset (ENGINE_RESET_B low) and its clock is stopped, and every signal from the engine into always_on passes an isolation gate that holds its idle value. On the way up the footer turns on, the engine stays in reset for POWER_UP = 2 CLK periods, and then its reset is released and its isolation opens on the same edge. Its clock starts on the edge after, so the release never races a clock edge. On the way down AWAKE falls first and the footer turns off one CLK period later. The engine keeps no code of its own. It reads the gate register's code, which always_on drives while the engine is off, so its view of the code is current when its isolation opens, and it can load the gate register only from then on.
 
 POWER_UP stands for the virtual ground's settling and the flip-flops' reset after the footer turns on. It is an open figure until the footer's transistor-level run gives the settling time at every corner (yanlay:todo:engine_footer in signoff/pending).
 
