@@ -164,17 +164,22 @@ def states_after(trace, t_ns):
 LOCKED_STATES = {"lock", "hold", "off"}
 
 
-def footer_switches(trace, start=0, end=None):
-    """(t_ns, on) at each edge after start and by end where the footer turns on or off."""
+def changes(trace, field, start=0, end=None):
+    """(t_ns, value) at each edge after start and by end where the bit field changes."""
     end = trace.edges[-1].t_ns if end is None else end
-    return [(edge.t_ns, edge.footer) for previous, edge in zip(trace.edges, trace.edges[1:])
-            if start < edge.t_ns <= end and edge.footer != previous.footer]
+    return [(edge.t_ns, getattr(edge, field)) for previous, edge in zip(trace.edges, trace.edges[1:])
+            if start < edge.t_ns <= end and getattr(edge, field) != getattr(previous, field)]
+
+
+def takes(trace, start=0):
+    """Times in ns of the edges after start where the engine takes the gate register back from the controller."""
+    return [t_ns for t_ns, owner in changes(trace, "owner", start) if not owner]
 
 
 def check_domain_cycle(trace, start, end):
     """The footer turns on after start, the engine wakes only after its power-up hold, and the footer is off
     again by end once the controller owns the gate register. Returns the switches."""
-    switches = footer_switches(trace, start, end)
+    switches = changes(trace, "footer", start, end)
     hold = int(trace.parameters["power_up"])
     assert switches and switches[0][1] == 1, f"{trace.source}: the footer never turns on after {start} ns"
     assert switches[-1][1] == 0, f"{trace.source}: the footer is still on at {end} ns"
@@ -396,13 +401,13 @@ def test_load_step_returns_to_the_window(traces, name):
     last = trace.edges[-1].t_ns
     up = controlsim.settle_time(trace, *REGULATED_MV, STEP_UP_NS, STEP_DOWN_NS)
     down = controlsim.settle_time(trace, *REGULATED_MV, STEP_DOWN_NS, last)
-    takes = [edge.t_ns for earlier, edge in zip(trace.edges, trace.edges[1:]) if earlier.owner and not edge.owner]
+    taken = takes(trace)
     low = min(edge.vmin_mv for edge in trace.edges if STEP_UP_NS < edge.t_ns <= STEP_DOWN_NS)
     high = max(edge.vmax_mv for edge in trace.edges if edge.t_ns > STEP_DOWN_NS)
     print(f"{name}: 0.1 to 0.5 mA back in the 3 % window after "
           f"{'never' if up is None else f'{(up - STEP_UP_NS) / 1000:.2f} us'} (least {low:.1f} mV), 0.5 to 0.1 mA "
           f"after {'never' if down is None else f'{(down - STEP_DOWN_NS) / 1000:.2f} us'} (greatest {high:.1f} mV), "
-          f"engine took the gate register back at {takes} ns")
+          f"engine took the gate register back at {taken} ns")
     # the testbench fails the run when the gate register takes a load that its owner did not ask for
     assert up is not None and down is not None
     # a limit cycle that happens to sit inside for the last periods of the run is not a return
@@ -444,19 +449,18 @@ def test_reacquisition_from_the_gated_state(traces, name):
     trace = traces[name]
     corner = trace.parameters["corner"]
     before = trace.at(REACQUIRE_NS)
-    takes = [edge.t_ns for earlier, edge in zip(trace.edges, trace.edges[1:])
-             if earlier.owner and not edge.owner and edge.t_ns > REACQUIRE_NS]
-    switches = footer_switches(trace, REACQUIRE_NS)
+    taken = takes(trace, REACQUIRE_NS)
+    switches = changes(trace, "footer", REACQUIRE_NS)
     states = [edge.state for edge in trace.edges if edge.t_ns > REACQUIRE_NS]
     back = controlsim.settle_time(trace, *REGULATED_MV, REACQUIRE_NS, trace.edges[-1].t_ns)
-    print(f"re-acquisition at {corner}, 0.1 to {REACQUIRE_UA[corner] / 1000} mA: taken back at {takes} ns, footer "
+    print(f"re-acquisition at {corner}, 0.1 to {REACQUIRE_UA[corner] / 1000} mA: taken back at {taken} ns, footer "
           f"switched at {switches} ns, back in the 3 % window after "
           f"{'never' if back is None else f'{(back - REACQUIRE_NS) / 1000:.2f} us'}, code {before.code.text} to "
           f"{trace.edges[-1].code.text}")
     # the step finds the domain off, the saturation timer takes the register back, and the engine starts in the
     # fine loop without the charge once its hold has passed
     assert before.owner and not before.footer
-    assert takes and switches and switches[0][1] == 1 and switches[0][0] - takes[0] == controlsim.CLOCK_PERIOD_NS
+    assert taken and switches and switches[0][1] == 1 and switches[0][0] - taken[0] == controlsim.CLOCK_PERIOD_NS
     woken = [state for state in states if state not in ("off", "hold")]
     assert woken and "charge" not in woken and "search" not in woken
     check_domain_cycle(trace, REACQUIRE_NS, trace.edges[-1].t_ns)
@@ -466,16 +470,14 @@ def test_reacquisition_from_the_gated_state(traces, name):
 @pytest.mark.parametrize("corner", DROP_CORNERS)
 def test_a_quick_lock_after_a_take_is_handed_over(traces, corner):
     trace = traces[f"drop_{corner}"]
-    takes = [edge.t_ns for earlier, edge in zip(trace.edges, trace.edges[1:])
-             if earlier.owner and not edge.owner and edge.t_ns > DROP_NS]
-    gives = [edge.t_ns for earlier, edge in zip(trace.edges, trace.edges[1:])
-             if not earlier.owner and edge.owner and edge.t_ns > DROP_NS]
+    taken = takes(trace, DROP_NS)
+    gives = [t_ns for t_ns, owner in changes(trace, "owner", DROP_NS) if owner]
     tail = trace.edges[-RIPPLE_PERIODS:]
     low, high = min(edge.vmin_mv for edge in tail), max(edge.vmax_mv for edge in tail)
-    print(f"load drop to {DROP_UA} uA and back at {corner}: taken back at {takes} ns, handed over at {gives} ns, "
+    print(f"load drop to {DROP_UA} uA and back at {corner}: taken back at {taken} ns, handed over at {gives} ns, "
           f"VOUT {low:.1f} to {high:.1f} mV over the last {RIPPLE_PERIODS} periods")
     # every take is answered by a hand-over, and the run ends regulating with the domain off
-    assert len(gives) == len(takes)
+    assert len(gives) == len(taken)
     assert tail[-1].owner and not tail[-1].footer
     assert REGULATED_MV[0] <= low and high <= REGULATED_MV[1]
 
