@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -50,3 +51,60 @@ def test_a_deck_without_the_line_fails(lines, missing):
 def test_a_deck_with_two_kit_lines_fails():
     with pytest.raises(decks.DeckError, match="2 lines"):
         decks.rewrite(deck(KIT_LINE, KIT_LINE, INCLUDE), "tt", [], "/runs/tt/comparator.spice")
+
+
+# ngspice runs
+def divider(*control):
+    return "\n".join(["Divider", "vtop top 0 1", "rupper top middle 1k", "rlower middle 0 3k",
+                      ".control", "op", "let ratio = v(middle) / v(top)", *control, ".endc", ".end", ""])
+
+
+def test_a_printed_figure_comes_back(tmp_path):
+    folder = tmp_path / "runs/divider"
+    log = decks.ngspice(folder, divider("echo ratio = $&ratio"))
+    assert decks.figures(log, ["ratio"], folder) == {"ratio": pytest.approx(0.75)}
+    assert (folder / "run.log").read_text() == log
+    assert "set num_threads=1" in (folder / ".spiceinit").read_text()
+
+
+def test_an_ngspice_error_fails(tmp_path):
+    text = divider("echo ratio = $&ratio").replace("rlower middle 0 3k", "mlower middle top 0 0 nomodel")
+    with pytest.raises(decks.RunError, match=f"exited with 1 in {re.escape(str(tmp_path))}"):
+        decks.ngspice(tmp_path, text)
+
+
+def test_an_error_line_fails_even_when_ngspice_exits_cleanly(tmp_path):
+    with pytest.raises(decks.RunError, match=f"{re.escape(str(tmp_path))} printed an ngspice error: Error: RHS"):
+        decks.ngspice(tmp_path, divider("let twice = absent * 2"))
+
+
+def test_a_failed_measure_leaves_the_figure_missing(tmp_path):
+    log = decks.ngspice(tmp_path, divider("tran 1n 10n", "meas tran ratio when v(middle) = 10"))
+    assert re.search(r"ratio.*failed", log)
+    with pytest.raises(decks.RunError, match=f"{re.escape(str(tmp_path))} printed no ratio"):
+        decks.figures(log, ["ratio"], tmp_path)
+
+
+@pytest.mark.parametrize("control, message", [
+    ([], "printed no ratio"),
+    (["echo ratio = $&ratio", "echo ratio = $&ratio"], "printed ratio 2 times"),
+    (["echo ratio = 0.7x5"], "printed ratio = '0.7x5', which is not a number"),
+    (["echo ratio = nan"], "printed ratio = 'nan', which is not a number"),
+])
+def test_a_missing_repeated_or_garbled_figure_fails(tmp_path, control, message):
+    log = decks.ngspice(tmp_path, divider(*control))
+    with pytest.raises(decks.RunError, match=f"{re.escape(str(tmp_path))} {re.escape(message)}"):
+        decks.figures(log, ["ratio"], tmp_path)
+
+
+def test_a_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(decks.RunError, match=f"no ngspice on the PATH to run {re.escape(str(tmp_path))}"):
+        decks.ngspice(tmp_path, divider("echo ratio = $&ratio"))
+
+
+def test_a_run_past_its_time_limit_fails(tmp_path):
+    text = divider("tran 1p 1").replace("vtop top 0 1", "vtop top 0 sin(0 1 1g)")
+    with pytest.raises(decks.RunError, match=f"ran past 0.5 s in {re.escape(str(tmp_path))}"):
+        decks.ngspice(tmp_path, text, timeout=0.5)
+    assert (tmp_path / "run.log").is_file()

@@ -1,6 +1,4 @@
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -19,23 +17,17 @@ def offset_with_series_source(folder, millivolts):
     assert instance in deck
     deck = deck.replace(instance, f"Xdut VIN VSS CLK INP_GATE INN UP UP_B comparator\nVshift INP_GATE INP {millivolts}m")
     run = folder / "benches"
-    run.mkdir()
-    (run / "offset.sp").write_text(deck)
-    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "offset.sp"], cwd=run, capture_output=True, text=True, timeout=600,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
-    values = re.findall(r"^offset_mv = (\S+)", result.stdout, re.M)
-    return [float(value) for value in values], result.stdout
+    return decks.ngspice(run, deck, timeout=600), run
 
 
 @pytest.mark.parametrize("millivolts, expected", [(10, -10.0), (-10, 10.0)])
 def test_bench_reads_a_known_series_source(tmp_path, millivolts, expected):
-    values, log = offset_with_series_source(tmp_path, millivolts)
-    assert len(values) == 1, log[-2000:]
-    assert values[0] == pytest.approx(expected, abs=1.0)
+    log, run = offset_with_series_source(tmp_path, millivolts)
+    assert decks.figures(log, ["offset_mv"], run)["offset_mv"] == pytest.approx(expected, abs=1.0)
 
 
 def test_bench_prints_nothing_when_the_trip_point_is_out_of_range(tmp_path):
-    values, log = offset_with_series_source(tmp_path, 60)
-    assert values == []
+    log, run = offset_with_series_source(tmp_path, 60)
+    with pytest.raises(decks.RunError, match=f"{re.escape(str(run))} printed no offset_mv"):
+        decks.figures(log, ["offset_mv"], run)
     assert re.search(r"offset_mv.*failed", log)

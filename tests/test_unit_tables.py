@@ -49,7 +49,6 @@ def test_a_clean_print_gives_both_tables():
     ("sweep_garbled.txt", "point 3 of on_per_um"),
     ("sweep_missing_point.txt", "point 4 of off_per_um"),
     ("sweep_missing_table.txt", "no table off_per_um"),
-    ("sweep_error.txt", "ngspice error"),
 ])
 def test_a_faulty_print_fails(fixture, message):
     with pytest.raises(unit_tables.SweepError, match=message):
@@ -69,10 +68,15 @@ def test_an_output_cut_inside_a_table_fails():
         unit_tables.tables(text[:text.index("5\t2.500000e-02\t2.309110e-11")], points=FIXTURE_POINTS)
 
 
+def test_an_output_with_an_ngspice_error_fails():
+    with pytest.raises(decks.RunError, match='ngspice error: Error: RHS "on_per_um / off_per_unit" invalid'):
+        decks.check_log((CASES / "sweep_error.txt").read_text(), CASES)
+
+
 def test_a_failed_ngspice_run_fails(tmp_path):
     text = unit_tables.deck("tt", unit_tables.corners()["tt"]).replace("pfet_01v8_lvt", "pfet_01v8_none")
-    with pytest.raises(unit_tables.SweepError, match="ngspice exited with 1"):
-        unit_tables.ngspice(tmp_path / "tt", text)
+    with pytest.raises(decks.RunError, match=f"ngspice exited with 1 in {re.escape(str(tmp_path / 'tt'))}"):
+        decks.ngspice(tmp_path / "tt", text)
 
 
 def test_a_voltage_outside_the_sweep_fails():
@@ -144,7 +148,7 @@ def test_one_switch_drawn_at_width_wq_matches_the_table_at_tt(tmp_path):
         "vdrain drain 0 0.6",
         f"xswitch drain 0 vin vin sky130_fd_pr__pfet_01v8_lvt l=0.5 w={width:.2f} nf=1",
         ".control", "set num_threads=1", "op", "print i(vdrain)", ".endc", ".end", ""])
-    out = unit_tables.ngspice(tmp_path / "tt_op", deck)
+    out = decks.ngspice(tmp_path / "tt_op", deck)
     found = re.findall(r"^i\(vdrain\) = (" + unit_tables.NUMBER + r")\s*$", out, re.M)
     assert len(found) == 1, out
     assert float(found[0]) * 1e6 == pytest.approx(on[120], rel=0.03)

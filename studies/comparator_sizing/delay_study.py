@@ -7,7 +7,6 @@ the committed sizing afterwards.
 """
 
 import json
-import os
 import re
 import shutil
 import subprocess
@@ -39,14 +38,25 @@ def deck(bench, folder, section, lines):
     return decks.rewrite((ROOT / "benches" / bench).read_text(), section, lines, folder / "comparator.spice")
 
 
-def ngspice(run, text):
-    run.mkdir(parents=True, exist_ok=True)
-    (run / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\nset ng_nomodcheck\n")
-    (run / "run.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True, timeout=900,
-                            env=dict(os.environ, SPICE_USERINIT_DIR=str(run)))
-    (run / "run.out").write_text(result.stdout)
-    return result.stdout
+# a delay bench whose outputs never settle cannot form its delay, and ngspice reports that as an error
+UNSETTLED = re.compile(r"measure\s+(up_rise|down_fall|up_fall|down_rise)\s+.*out of interval")
+
+
+def measure(place, text, names):
+    """The named figures of one run in place, or None when it did not print them."""
+    try:
+        log = decks.ngspice(place, text)
+    except decks.RunError as error:
+        if not UNSETTLED.search((Path(place) / "run.log").read_text()):
+            raise
+        print(f"void run, no settled decision: {error}", flush=True)
+        return None
+    try:
+        return decks.figures(log, names, place)
+    except decks.RunError as error:
+        # A variant that never decides at a corner prints no figures, and the study goes on without it.
+        print(f"void run, {error}", flush=True)
+        return None
 
 
 FIGURES = {"delay.sp": ("delay_ns", "energy_fj", "current_ua"), "leakage.sp": ("leak_clk_high_ua", "leak_clk_low_ua")}
@@ -56,9 +66,7 @@ CRITICAL = ("dip", "din", "lp", "ln", "tail")
 def run(folder, corner, bench="delay.sp"):
     process, temp, vdd = CORNERS[corner]
     text = deck(bench, folder, process, [f".temp {temp}"]).replace(".param vdd=0.7", f".param vdd={vdd}")
-    out = ngspice(folder / f"{Path(bench).stem}_{corner}", text)
-    values = dict(re.findall(r"^(\w+) = (\S+)", out, re.M))
-    return {name: float(values[name]) if name in values else None for name in FIGURES[bench]}
+    return measure(folder / f"{Path(bench).stem}_{corner}", text, FIGURES[bench])
 
 
 def wiring(folder):

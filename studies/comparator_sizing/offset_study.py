@@ -4,19 +4,18 @@ Same build and extraction as delay_study.py; the seeds are fixed, 1 to N.
 """
 
 import json
-import re
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from delay_study import extract, deck, ngspice
+from delay_study import deck, extract, measure
 
 
 def offset(folder, seed):
-    out = ngspice(folder / f"seed{seed}", deck("offset.sp", folder, "tt_mm", [f".option seed={seed}"]))
-    found = re.search(r"^offset_mv = (\S+)", out, re.M)
-    return float(found.group(1)) if found else None
+    text = deck("offset.sp", folder, "tt_mm", [f".option seed={seed}"])
+    found = measure(folder / f"seed{seed}", text, ["offset_mv"])
+    return None if found is None else found["offset_mv"]
 
 
 def main():

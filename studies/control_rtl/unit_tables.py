@@ -9,7 +9,6 @@ studies/control_rtl/unit_currents.md.
 import argparse
 import re
 import string
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -40,7 +39,6 @@ SIZING_VOUT = 0.582
 SIZING_CURRENT = 1.125e-3
 
 # ngspice output
-ERROR = re.compile(r"^\s*(?:error|fatal)\b.*$|^.*simulation\(s\) aborted.*$", re.I | re.M)
 HEADER = re.compile(r"Index\s+v-sweep\s+(\S+)\s*")
 RULE = re.compile(r"-{20,}\s*")
 NUMBER = r"[-+]?\d\.\d+e[-+]\d+"
@@ -48,7 +46,7 @@ ROW = re.compile(rf"(\d+)\s+({NUMBER})\s+({NUMBER})\s*")
 
 
 class SweepError(RuntimeError):
-    """An ngspice run that failed or printed something other than the tables the model needs."""
+    """A sweep whose corners or output do not give the tables the model needs."""
 
 
 def corners(limits=LIMITS):
@@ -66,30 +64,8 @@ def deck(name, corner, library=None):
         temp=f"{corner['temp']:g}", vin=f"{corner['vin']:g}")
 
 
-def ngspice(folder, text):
-    """The output of one batch run of text in its own folder, with one thread."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (folder / "deck.sp").write_text(text)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    (folder / "run.log").write_text(result.stdout)
-    if result.returncode:
-        raise SweepError(f"ngspice exited with {result.returncode} in {folder}, see run.log there")
-    check_errors(result.stdout, folder / "run.log")
-    return result.stdout
-
-
-def check_errors(text, source):
-    error = ERROR.search(text)
-    if error:
-        raise SweepError(f"{source} carries an ngspice error: {error.group(0).strip()}")
-
-
 def tables(text, names=TABLES, points=POINTS, source="the ngspice output"):
     """Each named table of a DC sweep print, as its values at 0, STEP_V, 2 STEP_V and on."""
-    check_errors(text, source)
     lines = text.splitlines()
     found = {}
     for number, line in enumerate(lines):
@@ -153,7 +129,7 @@ def sweep(work=WORK, limits=LIMITS):
 
     def one(name):
         folder = Path(work) / name
-        return tables(ngspice(folder, deck(name, found[name], library)), source=folder / "run.log")
+        return tables(decks.ngspice(folder, deck(name, found[name], library)), source=folder / "run.log")
 
     with ThreadPoolExecutor(len(CORNERS)) as pool:
         return found, dict(zip(CORNERS, pool.map(one, CORNERS)))
