@@ -27,6 +27,7 @@ SIZES = {
     "inverter_p": (0.42, 0.35, 1),
     "nand_n": (0.84, 0.15, 2),
     "nand_p": (1.26, 0.35, 2),
+    "nand_hold_p": (0.42, 1.0, 1),
 }
 MIRRORED = (("DIP", "DIN"), ("LP", "LN"), ("CLEAR_B", "SET_B"), ("UP_B", "UP"))
 
@@ -114,11 +115,11 @@ def groups(sizes=None):
         n("MSN2", "nand_n", "UP_STACK", "UP_B", "VSS", flipped=True),
     ]
     logic_p = [
-        p("MSP4", "nand_p", "UP_B", "UP", "VIN"),
+        p("MSP4", "nand_hold_p", "UP_B", "UP", "VIN"),
         p("MSP3", "nand_p", "UP_B", "CLEAR_B", "VIN"),
         p("MCP", "clock_p", "CLKE", "CLK", "VIN"),
         p("MSP1", "nand_p", "UP", "SET_B", "VIN"),
-        p("MSP2", "nand_p", "UP", "UP_B", "VIN", flipped=True),
+        p("MSP2", "nand_hold_p", "UP", "UP_B", "VIN", flipped=True),
     ]
 
     w, l, nf = size["pair"]
