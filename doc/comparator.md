@@ -30,9 +30,10 @@ When CLK falls, the inverted clock CLKE turns on the first-stage tails MT1 and M
 | MLT1, MLT2 | latch tail, gate CLK, one at each end of the PMOS core row | p | 1.68 | 0.35 | 1 each |
 | MCN, MCP | clock inverter making CLKE | n, p | 0.84, 1.26 | 0.15, 0.35 | 1, 2 |
 | MVN1, MVN2, MVP1, MVP2 | inverters making SET_B and CLEAR_B | n, p | 0.84, 0.42 | 0.15, 0.35 | 2, 1 |
-| MSN1 to MSN4, MSP1 to MSP4 | NAND SR latch | n, p | 0.84, 1.26 | 0.15, 0.35 | 2, 2 |
+| MSN1 to MSN4, MSP1, MSP3 | NAND SR latch | n, p | 0.84, 1.26 | 0.15, 0.35 | 2, 2 |
+| MSP2, MSP4 | NAND SR latch's hold pull-ups, gates on UP_B and UP | p | 0.42 | 1.0 | 1 |
 
-The input pair sets 24 um2 of gate on each side, for about 1.6 mV of sigma from the pair alone. The rest of the offset comes from the second stage, divided by the first stage's gain. The weak tail keeps the pair in weak inversion, where that gain is highest, and the drive devices carry two fingers so that the latch PMOS, whose mismatch dominated the last sizing, refer less of it to the input.
+The hold pull-ups of the SR latch only keep an output high between decisions, so they are long and narrow. That halves the SR latch's leakage. The delay also fell by 0.7 to 3.4 ns, which we put down to the falling output no longer fighting a strong PMOS. The input pair sets 24 um2 of gate on each side, for about 1.6 mV of sigma from the pair alone. The rest of the offset comes from the second stage, divided by the first stage's gain. The weak tail keeps the pair in weak inversion, where that gain is highest, and the drive devices carry two fingers so that the latch PMOS, whose mismatch dominated the last sizing, refer less of it to the input.
 
 ## Layout
 
@@ -43,7 +44,7 @@ Every strip brings its pins out on the side away from its gate contacts, so that
 | Figure | Value | Run |
 |---|---|---|
 | Area | 1092.7 um2 | `signoff run signoff/ldo.toml`, lvs |
-| Wiring capacitance, whole cell | 132.2 fF | same run, pex |
+| Wiring capacitance, whole cell | 130.6 fF | same run, pex |
 | DRC (KLayout deck and Magic's full rules), LVS, extraction | pass | same run |
 | Guard rings (pair, core_n and logic_n ptap on VSS, core_p and logic_p ntap on VIN) | pass | `make check-rings`, described in doc/ring_check.md |
 
@@ -61,24 +62,54 @@ The last layout's column sums the same capacitors in the netlist that `signoff e
 
 ## Results
 
-Every figure below is from the extracted netlist (Magic, capacitance only), in `signoff run signoff/ldo.toml` unless the row says otherwise. Offset comes from the `offset` bench over 30 mismatch samples at tt. Delay, energy and supply current come from the `delay` bench, which first finds the trip point and then steps the input 1 mV either side of it, with 5 fF on each output. Delay runs from the falling CLK edge to the later output past 90 % of its swing. Energy is the charge from VIN over two whole periods, times VIN, per decision, and the supply current is the same charge over the same 200 ns. Leakage comes from the `leakage` bench in `signoff sim signoff/ldo.toml leakage --corner CORNER`, which holds CLK low after a decision and then high, and averages the supply current once it has settled. Switching is the supply current minus the mean of the two leakage figures.
+Every figure below is from the extracted netlist (Magic, capacitance only), in `signoff run signoff/ldo.toml` unless the row says otherwise. Offset comes from the `offset` bench over 30 mismatch samples at tt. Delay, energy and supply current come from the `delay` bench, which first finds the trip point and then steps the input 1 mV either side of it, with 5 fF on each output. Delay runs from the falling CLK edge to the later output past 90 % of its swing. Energy is the charge from VIN over two whole periods, times VIN, per decision, and the supply current is the same charge over the same 200 ns. signoff does not print the energy, so its row comes from the same bench in the sizing study's run of the committed sizing (section Sizing, variant single_hold). Leakage comes from the `leakage` bench in that run too, which holds CLK low after a decision and then high, and averages the supply current once it has settled. Switching is the supply current minus the mean of the two leakage figures.
 
 | Figure | tt | ss | ff_hot | sf_cold | fs_hot | Target |
 |---|---|---|---|---|---|---|
-| Delay (ns) | 19.59 | 33.28 | 11.16 | 36.05 | 22.81 | 40 or less (row comparator_delay) |
-| Energy per decision (fJ) | 236.3 | 187.1 | 457.3 | 138.7 | 592.7 | 100 or less at tt, goal 50 |
-| Supply current at 10 MHz (uA) | 3.38 | 2.67 | 6.22 | 2.09 | 8.06 | 2 or less (row comparator_current) |
-| Leakage, CLK held high (uA) | 0.019 | 0.002 | 1.90 | 0.001 | 3.93 | |
-| Leakage, CLK held low (uA) | 0.016 | 0.001 | 1.84 | below 0.001 | 3.82 | |
-| Switching (uA) | 3.36 | 2.67 | 4.35 | 2.09 | 4.19 | |
+| Delay (ns) | 18.92 | 31.79 | 10.88 | 36.06 | 19.41 | 40 or less (row comparator_delay) |
+| Energy per decision (fJ) | 234.0 | 185.3 | 421.2 | 137.3 | 526.5 | 100 or less at tt, goal 50 |
+| Supply current at 10 MHz (uA) | 3.34 | 2.65 | 5.73 | 2.06 | 7.16 | 2 or less (row comparator_current) |
+| Leakage, CLK held high (uA) | 0.014 | 0.001 | 1.44 | below 0.001 | 3.00 | 0.3 or less at ff_hot and fs_hot |
+| Leakage, CLK held low (uA) | 0.012 | below 0.001 | 1.38 | below 0.001 | 2.90 | 0.3 or less at ff_hot and fs_hot |
+| Switching (uA) | 3.33 | 2.65 | 4.32 | 2.06 | 4.21 | |
 
 | Offset figure | Value | Target |
 |---|---|---|
-| Mean, 30 samples at tt | 0.15 mV | below 2 mV |
-| Sigma, 30 samples at tt | 3.31 mV | 2.5 mV or less (specification's row: at most 5 mV) |
-| Mean ± 3 sigma | -9.77 to 10.07 mV | within ±15 mV (specification's row) |
+| Mean, 30 samples at tt | 0.01 mV | below 2 mV |
+| Sigma, 30 samples at tt | 3.56 mV | 2.5 mV or less, aim 3.5 mV (specification's row: at most 5 mV) |
+| Mean ± 3 sigma | -10.66 to 10.68 mV | within ±15 mV (specification's row) |
 
-Both specification rows are met, and so is our comparator_delay row at all five corners. The comparator_current row is not met at any corner, and the sigma and energy targets are not met either. Each of these is listed in signoff/pending with its figure. At ff_hot and fs_hot the leakage alone is 1.9 and 3.9 uA, nearly all of it in the PMOS devices that sit off with VIN across them. The switching part is mostly the second stage's crowbar current, which flows from the latch tail through the latch PMOS and into the drive devices until DIP and DIN have fallen, and the pair's channel charge, which the precharge devices refill each period.
+Both specification rows are met, and so is our comparator_delay row at all five corners. The comparator_current row is not met at any corner. Against the last layout it draws 0.49 uA less at ff_hot and 0.90 uA less at fs_hot, nearly all of it the leakage of the SR latch's hold pull-ups. The leakage, sigma and energy targets are not met either, and each of these is listed in signoff/pending with its figure. The sigma moved from 3.31 to 3.56 mV although no device of the offset path changed. The cell has two fingers fewer, and we take the change for a different draw of the 30 samples from the one random sequence that all devices share, which we have not tested. The sampling spread of a sigma from 30 samples is about 13 %, and the single-change variants of section Sizing gave 3.43 to 3.73 mV.
+
+At ff_hot and fs_hot the leakage is still 1.4 and 3.0 uA, all of it in PMOS devices at L = 0.35 um that sit off with VIN across them, as the next section shows. The switching part is mostly the second stage's crowbar current, which flows from the latch tail through the latch PMOS and into the drive devices until DIP and DIN have fallen, and the pair's channel charge. The section Kickback below puts that channel charge at about 31.5 fC a side, which the precharge devices refill from VIN each period, or some 0.63 uA at tt.
+
+## Leakage by device group
+
+`python3 studies/comparator_sizing/leakage_shares.py build/last_layout/schematic.spice build/comparator/comparator.spice --label before --label after` runs the leakage bench on the schematic with a 0 V source in series with every drain or source on VIN, and adds each source's current to its device's group (studies/comparator_sizing/leakage_shares.md, which also gives tt). Before is the last layout's schematic, a copy of the cell as it stood before this change, and after is the committed cell. Each run's groups add up to the bench's own figure within 0.1 nA. A current counts against the device through which it leaves VIN, so with CLK low the tails row carries what the latch PMOS let through from the latch tails.
+
+| Group | ff_hot, CLK high (uA), before, after | ff_hot, CLK low (uA), before, after | fs_hot, CLK high (uA), before, after | fs_hot, CLK low (uA), before, after |
+|---|---|---|---|---|
+| precharge MP1, MP2 | 0.00, 0.00 | 0.37, 0.37 | 0.00, 0.00 | 0.78, 0.78 |
+| tails MLT1, MLT2 with the latch MLP1, MLP2 | 0.50, 0.50 | 0.37, 0.37 | 1.06, 1.06 | 0.78, 0.78 |
+| inverters MVP1, MVP2 | 0.00, 0.00 | 0.18, 0.18 | 0.00, 0.00 | 0.36, 0.36 |
+| clock inverter MCP | 0.47, 0.47 | 0.00, 0.00 | 0.97, 0.97 | 0.00, 0.00 |
+| SR latch MSP1 to MSP4 | 0.93, 0.47 | 0.93, 0.47 | 1.90, 0.98 | 1.90, 0.98 |
+| whole cell | 1.90, 1.44 | 1.84, 1.38 | 3.93, 3.00 | 3.82, 2.90 |
+
+Every PMOS that is off with VIN across it now and still at L = 0.35 um must turn on fast at sf_cold, where the cell has 4 ns of margin. The section Sizing gives what each of them costs at L = 0.5 um, which is why the leakage target of 0.3 uA is not met.
+
+## Kickback
+
+`signoff sim signoff/ldo.toml kickback --corner tt` runs benches/kickback.sp on the extracted netlist. It drives INP and INN at 0.6 V ± 5 mV, each through its own 0 V sensing source, swaps them in the middle of each reset half so that UP alternates, and integrates each source's current over the evaluation half from the falling CLK edge and over the reset half that follows. Charge is positive from the source into the pin. The figure is the largest of four decisions, two of each sign.
+
+| Figure at tt | This layout (fC) | Last layout (fC) |
+|---|---|---|
+| Into INN, evaluation half | +31.52 | +31.52 |
+| Into INP, evaluation half | +31.46 | +31.46 |
+| Into INN, reset half | -32.49 | -32.49 |
+| Into INP, reset half | -32.42 | -32.42 |
+
+Each decision draws about 31.5 fC from each input while the pair's channel forms, and the reset half gives it back. The two inputs differ by about 0.7 fC, with the sign of the outcome. The reset figures also carry about 1 fC from the 10 mV swap, which is the pins' own 95 fF of capacitance. The first stage is the same as in the last layout, so the figures agree to 0.001 fC. For the regulator, VREF must hold its level while it supplies this charge, so a reference with C of decoupling steps by 31.5 fC / C during each decision, about 3 mV on 10 pF. tests/test_kickback_bench.py checks the bench against a known 20 fF capacitor stepped by 0.5 V at each falling CLK edge on the schematic, which moves the INN figure by -10.00 fC and leaves INP alone.
 
 ## Slow and cold crossings
 
@@ -86,20 +117,20 @@ We ran the delay bench once outside CI at the crossings of the slow processes wi
 
 | Crossing | Delay | Supply current |
 |---|---|---|
-| sf, 0 °C, 0.665 V | 36.05 ns | 2.09 uA |
+| sf, 0 °C, 0.665 V | 36.06 ns | 2.06 uA |
 | ss, 0 °C, 0.665 V | no settled decision | not measured |
 
-The sf crossing is the sf_cold corner itself, and gives the same figures. At ss, 0 °C and 0.665 V the later output does not settle within the 50 ns half period, so the bench prints no delay. That case is listed in signoff/pending as a miss.
+The sf crossing is the sf_cold corner itself, and gives the same figures as the sign-off run. At ss, 0 °C and 0.665 V we ran the committed cell again. UP rises in 29.7 ns and UP_B rises in 31.1 ns, but UP_B takes 56.3 ns to fall and UP does not fall within the half period, so the bench prints no delay. We have not traced which stage holds the falling outputs back. The case stays listed in signoff/pending as a miss.
 
 ## Sizing
 
-The last landing left a cell whose first stage and latch were slow because of their wiring, so this one first redrew the layout as above and then sized on the extracted netlist. A schematic study with 3 fF of wiring added to each critical net (scratch runs, not in the tree) showed where the current goes. With the last landing's sizes at ff_hot, the PMOS devices leaked 1.97 uA with CLK held high and 2.57 uA with it held low. For the study's best sizing, a sensitivity run put 4.2 of its 4.7 mV of sigma on the latch PMOS. Whatever latch pull-up sf_cold needs passes 9 times as much current at fs_hot at L = 0.35 um, because the fs_hot to sf_cold ratio of pfet_01v8_lvt on-current is 9 at 0.35 um, 14 at 0.5 um and 24 at 1 um.
+Two landings ago the cell's first stage and latch were slow because of their wiring, so the last landing first redrew the layout as above and then sized on the extracted netlist. A schematic study with 3 fF of wiring added to each critical net (scratch runs, not in the tree) showed where the current goes. With the sizes of two landings ago at ff_hot, the PMOS devices leaked 1.97 uA with CLK held high and 2.57 uA with it held low. For the study's best sizing, a sensitivity run put 4.2 of its 4.7 mV of sigma on the latch PMOS. Whatever latch pull-up sf_cold needs passes 9 times as much current at fs_hot at L = 0.35 um, because the fs_hot to sf_cold ratio of pfet_01v8_lvt on-current is 9 at 0.35 um, 14 at 0.5 um and 24 at 1 um.
 
-We made three attempts.
+The last landing made three attempts.
 
-1. A PMOS-input second stage, with the drive devices as PMOS in series with the latch PMOS, NMOS reset devices on CLK and no latch tail, and with the first-stage tail stopped by two switches on SET_B and CLEAR_B once the latch had decided. With no crowbar path it drew 1.75 uA at ff_hot and 1.56 uA at fs_hot, with 94 fJ per decision at tt. The latch regenerated slowly, though, because the NMOS cross pair turns on only once LP and LN reach about 0.3 V against both PMOS stacks pulling up. The fastest sizing we tried took 37.4 ns at tt and 2.4 uA at ff_hot, and gave no settled decision at ss or sf_cold. These were scratch runs of an earlier state of this change, and are not in the tree.
-2. The NMOS drive of the last landing with the same tail stop. The stop leaves DIP and DIN at 0.15 to 0.3 V, so the drive devices stay partly on while the latch tail holds the winning side high. With CLK held low the supply current at ff_hot rose to 5.4 uA, and to 10.4 uA at fs_hot. This too was a scratch run that is not in the tree.
-3. The NMOS drive with no stop, sized step by step in `studies/comparator_sizing/compact_variants.json`. `python3 studies/comparator_sizing/delay_study.py studies/comparator_sizing/compact_variants.json tt,ss,ff_hot,sf_cold,fs_hot delay.sp,leakage.sp`, run from the project's root, builds, extracts and runs each variant. `offset_study.py` runs the offset bench over mismatch seeds 1 to 30, and we ran it for the last three variants only. Each variant adds one change to the one above it.
+1. A PMOS-input second stage, with the drive devices as PMOS in series with the latch PMOS, NMOS reset devices on CLK and no latch tail, and with the first-stage tail stopped by two switches on SET_B and CLEAR_B once the latch had decided. With no crowbar path it drew 1.75 uA at ff_hot and 1.56 uA at fs_hot, with 94 fJ per decision at tt. The latch regenerated slowly, though, because the NMOS cross pair turns on only once LP and LN reach about 0.3 V against both PMOS stacks pulling up. The fastest sizing we tried took 37.4 ns at tt and 2.4 uA at ff_hot, and gave no settled decision at ss or sf_cold. These were scratch runs of an earlier state of the last landing, and are not in the tree.
+2. The NMOS drive of two landings ago with the same tail stop. The stop leaves DIP and DIN at 0.15 to 0.3 V, so the drive devices stay partly on while the latch tail holds the winning side high. With CLK held low the supply current at ff_hot rose to 5.4 uA, and to 10.4 uA at fs_hot. This too was a scratch run that is not in the tree.
+3. The NMOS drive with no stop, sized step by step in `studies/comparator_sizing/compact_variants.json`. `python3 studies/comparator_sizing/delay_study.py studies/comparator_sizing/compact_variants.json tt,ss,ff_hot,sf_cold,fs_hot delay.sp,leakage.sp`, run from the project's root, builds, extracts and runs each variant. `offset_study.py` runs the offset bench over mismatch seeds 1 to 30, and we ran it for the last three variants only. Each variant adds one change to the one above it. The file gives the SR latch's hold pull-ups the NAND's own size in every variant, as those layouts drew them.
 
 | Variant | Change | Delay tt, ss, ff_hot, sf_cold, fs_hot (ns) | Energy at tt (fJ) | Current ff_hot, fs_hot (uA) | Sigma (mV) |
 |---|---|---|---|---|---|
@@ -108,9 +139,64 @@ We made three attempts.
 | strong_clock | stronger clock inverter, for CLKE at sf_cold | 21.07, 35.17, 12.05, 45.40, 21.67 | 193.1 | 5.12, 6.41 | |
 | strong_latch_tail | shorter first-stage tail, stronger latch tail and NAND PMOS | 18.82, 32.48, 10.39, 39.43, 21.10 | 203.4 | 5.43, 6.89 | 4.75 |
 | double_drive | two drive fingers | 19.97, 34.10, 11.34, 39.35, 23.22 | 222.7 | 5.93, 7.75 | 2.89 |
-| double_drive_strong_latch_tail | latch tail 1.68 um wide, the committed sizing | 19.59, 33.28, 11.16, 36.05, 22.81 | 236.3 | 6.22, 8.06 | 3.31 |
+| double_drive_strong_latch_tail | latch tail 1.68 um wide, the last layout's sizing | 19.59, 33.28, 11.16, 36.05, 22.81 | 236.3 | 6.22, 8.06 | 3.31 |
 
-We kept the last row for its 4 ns of margin at sf_cold, at the cost of 0.4 mV of sigma against double_drive. Its figures agree with the sign-off run above. Meeting the current row needs a second stage without the crowbar path that still regenerates within 40 ns at sf_cold, which neither topology we tried gave.
+We kept the last row for its 4 ns of margin at sf_cold, at the cost of 0.4 mV of sigma against double_drive. Meeting the current row needs a second stage without the crowbar path that still regenerates within 40 ns at sf_cold, which neither topology we tried then gave.
+
+This change made four more attempts, the first three on a second stage that regenerates with NMOS devices only, as the plan asks (section Comparator), and the fourth on the PMOS lengths of the committed double tail.
+
+The NMOS attempts are schematic runs with 3 fF of wiring on every internal net, the same assumption as the schematic study above. `python3 studies/comparator_sizing/nmos_regeneration.py studies/comparator_sizing/nmos_regeneration.json --seeds 30`, run from the project's root, writes each variant's netlist and runs the project's delay and leakage benches on it at the five corners, and the offset bench over mismatch seeds 1 to 30 at tt. Their precharge devices are at L = 0.5 um or more, and the input pair has 12 um2 of gate a side (3.0 by 1.0 um, four fingers), half the committed pair. Where the delay bench finds no decision, the table gives its energy and current from the same run, over periods whose outputs did not settle. The study also prints the loser's lowest voltage on SET_B or CLEAR_B during a decision, so that we see whether the SR latch ever gets both inputs low.
+
+4. **Drive devices on a shared tail** (variant drive). SET_B and CLEAR_B are precharged high and discharged through NMOS drive devices on DIP and DIN and an NMOS cross pair, all on one clocked tail, and they drive the NAND SR latch directly. This is the example of the issue. The drive devices conduct fully while DIP and DIN are still high, so both nodes fall together within a few nanoseconds of the edge, before the first stage has built any difference, and the cross pair sits in weak inversion at 0.3 V with nothing left to separate. No corner gives a settled decision.
+5. **Cross pair on the first stage** (variants cross_on_first_stage and cross_on_first_stage_keepers). The cross pair's sources sit on DIN and DIP, as in a StrongARM latch without its PMOS pair, so the latch turns on only as DIP and DIN fall and gets their difference in its sources. Its common mode still falls to about 0.45 V while the difference builds, where the lvt NMOS is deep in weak inversion, and the weak first-stage tail limits the charge that the winning side can pass. Long PMOS keepers across the pair (0.42 by 1.0 um) restore the loser, but give a decision only at tt (48.7 ns) and ff_hot (20.4 ns). In scratch runs of this topology with larger NAND devices, which are not in the tree, every decision at ±1 mV went the same way. We take that for the NAND's input load, which depends on the SR latch's state and which the NMOS latch sees directly here, since inverters in between (attempt 6) remove it.
+6. **Isolated NMOS latch** (variants isolated, isolated_wired and isolated_wired_long). Inverters between SET_B and CLEAR_B and a NOR SR latch keep the state off the latch, the first-stage tail is stronger, and the keepers are 0.84 by 0.35 um with two fingers. With 3 fF of wiring this decides within 40 ns at all five corners, at 0.94 to 2.66 uA, and the loser's lowest level is 0.42 V, at sf_cold. We did not check that level against the inverters' switching threshold. With 6 fF on every net, closer to the 7.6 to 9.3 fF that the committed layout puts on its critical nets, and the NOR's NMOS doubled, sf_cold takes 42.4 ns. Taking the keepers, precharge devices, clock inverter and the NOR's hold devices to L = 1 um (isolated_wired_long) meets the leakage target at 0.23 and 0.29 uA at fs_hot, but then ss and sf_cold give no decision within the half period.
+
+| Variant | Figure | tt | ss | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| drive | delay (ns) | none | none | none | none | none |
+| | energy (fJ), current (uA) | 68.5, 0.98 | 65.6, 0.94 | 125.0, 1.70 | 51.7, 0.78 | 113.5, 1.54 |
+| cross_on_first_stage | delay (ns) | none | none | 35.09 | no trip point | none |
+| | energy (fJ), current (uA) | 66.0, 0.94 | 53.0, 0.76 | 92.1, 1.25 | | 87.1, 1.19 |
+| cross_on_first_stage_keepers | delay (ns) | 48.70 | none | 20.44 | none | none |
+| | energy (fJ), current (uA) | 66.9, 0.96 | 53.2, 0.76 | 92.4, 1.26 | 49.4, 0.74 | 90.0, 1.22 |
+| isolated | delay (ns) | 14.13 | 35.45 | 6.09 | 37.90 | 16.84 |
+| | energy (fJ), current (uA) | 74.3, 1.06 | 67.7, 0.97 | 144.6, 1.97 | 62.2, 0.94 | 195.4, 2.66 |
+| | leakage, CLK high and low (uA) | 0.005, 0.005 | below 0.001 | 0.59, 0.70 | below 0.001 | 1.23, 1.65 |
+| isolated_wired | delay (ns) | 14.20 | 29.24 | 6.53 | 42.39 | 10.51 |
+| | energy (fJ), current (uA) | 86.1, 1.23 | 79.3, 1.13 | 158.7, 2.16 | 72.7, 1.09 | 211.4, 2.88 |
+| isolated_wired_long | delay (ns) | 26.82 | none | 11.41 | none | 17.19 |
+| | energy (fJ), current (uA) | 99.3, 1.42 | 89.6, 1.28 | 144.5, 1.97 | 66.7, 1.00 | 155.6, 2.12 |
+| | leakage, CLK high and low (uA) | below 0.001 | below 0.001 | 0.08, 0.10 | below 0.001 | 0.23, 0.29 |
+
+| Variant | Offset mean, sigma at tt, 30 samples (mV) |
+|---|---|
+| drive | -0.70, 7.50 |
+| cross_on_first_stage | -0.45, 5.38 |
+| cross_on_first_stage_keepers | -0.38, 5.68 |
+| isolated | -1.26, 3.55 |
+| isolated_wired | -1.29, 3.40 |
+| isolated_wired_long | -0.79, 3.78 |
+
+"None" means that the later output did not settle within the half period, and "no trip point" that the decision was the same at both ends of the bench's ±40 mV search. The offset bench needs only the steady decision, so it gives a figure for every variant.
+
+7. **Longer PMOS in the double tail** (`studies/comparator_sizing/long_pmos_variants.json`, run with the same `delay_study.py` command as attempt 3 and `offset_study.py` over seeds 1 to 30). Each single_ variant changes one group of the last layout's sizing, on the extracted layout. Only the SR latch's hold pull-ups could go long for free, and single_hold is the committed sizing. Its sigma is the sign-off run's.
+
+| Variant | Change | Delay tt, ss, ff_hot, sf_cold, fs_hot (ns) | Energy tt, ss, ff_hot, sf_cold, fs_hot (fJ) | Current tt, ss, ff_hot, sf_cold, fs_hot (uA) | Sigma (mV) |
+|---|---|---|---|---|---|
+| single_hold | SR latch hold pull-ups 0.42 by 1.0 um, one finger | 18.92, 31.79, 10.88, 36.06, 19.41 | 234.0, 185.3, 421.2, 137.3, 526.5 | 3.34, 2.65, 5.73, 2.06, 7.16 | 3.56 |
+| single_inverter | inverter pull-ups at L = 0.5 um | 19.15, 32.43, 11.25, 41.98, 23.32 | 234.2, 185.4, 452.4, 138.3, 582.9 | 3.35, 2.65, 6.15, 2.08, 7.93 | 3.46 |
+| single_clock | clock inverter PMOS at L = 0.5 um, three fingers | 19.24, 32.62, 11.28, 38.29, 23.09 | 235.4, 186.3, 445.9, 141.3, 571.7 | 3.36, 2.66, 6.07, 2.13, 7.78 | 3.44 |
+| single_precharge | precharge at L = 0.5 um, two fingers | 19.22, 31.93, 11.49, 35.32, 23.14 | 240.5, 188.4, 466.7, 138.4, 604.3 | 3.44, 2.69, 6.35, 2.08, 8.22 | 3.73 |
+| single_latch_tail | latch tails at L = 0.5 um | 19.81, 33.82, 11.55, 50.16, 23.50 | 206.6, 164.2, 410.2, 125.7, 536.5 | 2.95, 2.35, 5.58, 1.89, 7.30 | 3.43 |
+| hold_and_nand | single_hold with the NAND inputs at L = 0.5 um | 19.74, 33.39, 11.20, 40.38, 19.25 | 234.4, 185.9, 393.2, 137.7, 473.4 | 3.35, 2.66, 5.35, 2.07, 6.44 | not run |
+
+The file's other variants stack these changes, with the inverter pull-ups at L = 0.5 or 1 um. Each of the seven gives no settled decision at sf_cold, at 4.63 to 5.69 uA at ff_hot and 5.41 to 7.04 uA at fs_hot, and we ran no offset for them. hold_and_nand would save another 0.38 uA at ff_hot but misses the delay row at sf_cold by 0.38 ns.
+
+### What limits the current
+
+The committed double tail spends its current in three places. The crowbar of its second stage flows from the latch tail through the latch PMOS into the drive devices until DIP and DIN have fallen, and it grows with the PMOS strength. Switching takes 4.2 uA at fs_hot against 3.3 uA at tt. The pair's channel charge, about 31.5 fC a side (section Kickback), comes from VIN each period. And every PMOS that must turn on fast at sf_cold leaks at ff_hot and fs_hot. By the plan's table (section Leakage at ff_hot), pfet_01v8_lvt at L = 0.35 um carries twice at sf_cold what it leaks at fs_hot, and at L = 1 um fifteen times, but the gate of a long device loads the node that drives it. In the double tail those nodes are the latch and the clock, and in attempt 7 three of the four lengthenings cost 2.2 to 14.1 ns at sf_cold, where the cell has 4 ns, while the fourth, on the precharge devices, raised the current instead.
+
+The NMOS-only second stage removes the crowbar, and attempt 6 draws 0.94 to 1.06 uA at tt, ss and sf_cold against 2.06 to 3.34 uA for the double tail. In weak inversion an NMOS latch loses about n·kT/q of common mode, some 35 mV, for each e-fold of regeneration, so it must start from a larger difference than a CMOS latch and regenerates slowly once its common mode nears the lvt threshold. That is what sets ss and sf_cold. The inverters and the NOR latch that keep the SR latch's state off the NMOS latch add two PMOS pull-ups to the path at sf_cold, and the keepers that finish the regeneration at ss leak at fs_hot once the decision is made. With 3 fF of wiring the isolated latch is within 0.7 uA of the row at fs_hot and meets the delay row everywhere. It needs a layout that keeps SET_B and CLEAR_B near 3 fF, and keepers and a clock inverter whose leakage at fs_hot drops without slowing ss, before it can replace the double tail. The comparator_current row stays listed with the committed cell's 7.16 uA at fs_hot as its figure.
 
 ## Check of the offset measurement
 
