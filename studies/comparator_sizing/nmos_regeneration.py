@@ -1,9 +1,4 @@
-"""Schematic runs of comparators whose second stage regenerates with NMOS devices only.
-
-Each topology is written as a schematic with a fixed wiring capacitance on every
-internal net and run through the project's delay and leakage benches at the five
-corners, and optionally through the offset bench over mismatch seeds at tt.
-"""
+"""Schematic runs of comparators whose second stage regenerates with NMOS devices only."""
 
 import argparse
 import json

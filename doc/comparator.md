@@ -85,7 +85,7 @@ At ff_hot and fs_hot the leakage is still 1.4 and 3.0 uA, all of it in PMOS devi
 
 ## Leakage by device group
 
-`python3 studies/comparator_sizing/leakage_shares.py build/last_layout/schematic.spice build/comparator/comparator.spice --label before --label after` runs the leakage bench on the schematic with a 0 V source in series with every drain or source on VIN, and adds each source's current to its device's group (studies/comparator_sizing/leakage_shares.md, which also gives tt). Before is the last layout's schematic, a copy of the cell as it stood before this change, and after is the committed cell. Each run's groups add up to the bench's own figure within 0.1 nA. A current counts against the device through which it leaves VIN, so with CLK low the tails row carries what the latch PMOS let through from the latch tails.
+`python3 studies/comparator_sizing/leakage_shares.py build/last_layout/schematic.spice build/comparator/comparator.spice --label before --label after` runs the leakage bench on the schematic with a 0 V source in series with every drain or source on VIN, and adds each source's current to its device's group (studies/comparator_sizing/leakage_shares.md, which also gives tt). Before is the last layout's schematic, which `make build` writes at commit 79c0335 and which we copied to build/last_layout/schematic.spice, and after is the committed cell. Each run's groups add up to the bench's own figure within 0.1 nA. A current counts against the device through which it leaves VIN, so with CLK low the tails row carries what the latch PMOS let through from the latch tails.
 
 | Group | ff_hot, CLK high (uA), before, after | ff_hot, CLK low (uA), before, after | fs_hot, CLK high (uA), before, after | fs_hot, CLK low (uA), before, after |
 |---|---|---|---|---|
@@ -102,7 +102,7 @@ Every PMOS that is off with VIN across it now and still at L = 0.35 um must turn
 
 `signoff sim signoff/ldo.toml kickback --corner tt` runs benches/kickback.sp on the extracted netlist. It drives INP and INN at 0.6 V ± 5 mV, each through its own 0 V sensing source, swaps them in the middle of each reset half so that UP alternates, and integrates each source's current over the evaluation half from the falling CLK edge and over the reset half that follows. Charge is positive from the source into the pin. The figure is the largest of four decisions, two of each sign.
 
-| Figure at tt | This layout (fC) | Last layout (fC) |
+| Figure at tt | This layout (fC) | Last layout, commit 79c0335 (fC) |
 |---|---|---|
 | Into INN, evaluation half | +31.52 | +31.52 |
 | Into INP, evaluation half | +31.46 | +31.46 |
