@@ -145,9 +145,9 @@ We kept the last row for its 4 ns of margin at sf_cold, at the cost of 0.4 mV of
 
 This change made four more attempts, the first three on a second stage that regenerates with NMOS devices only, as the plan asks (section Comparator), and the fourth on the PMOS lengths of the committed double tail.
 
-The NMOS attempts are schematic runs with 3 fF of wiring on every internal net, the same assumption as the schematic study above. `python3 studies/comparator_sizing/nmos_regeneration.py studies/comparator_sizing/nmos_regeneration.json --seeds 30`, run from the project's root, writes each variant's netlist and runs the project's delay and leakage benches on it at the five corners, and the offset bench over mismatch seeds 1 to 30 at tt. Their precharge devices are at L = 0.5 um or more, and the input pair has 12 um2 of gate a side (3.0 by 1.0 um, four fingers), half the committed pair. Where the delay bench finds no decision, the table gives its energy and current from the same run, over periods whose outputs did not settle. The study also prints the loser's lowest voltage on SET_B or CLEAR_B during a decision, so that we see whether the SR latch ever gets both inputs low.
+The NMOS attempts are schematic runs with 3 fF of wiring on every internal net, the same assumption as the schematic study above. `python3 studies/comparator_sizing/nmos_regeneration.py studies/comparator_sizing/nmos_regeneration.json --seeds 30`, run from the project's root, writes each variant's netlist and runs the project's delay and leakage benches on it at the five corners, and the offset bench over mismatch seeds 1 to 30 at tt. Their precharge devices are at L = 0.5 um or more, and the input pair has 12 um2 of gate a side (3.0 by 1.0 um, four fingers), half the committed pair. Where the delay bench finds no decision, the table gives the energy and current that the same run's log prints, over periods whose outputs did not settle. The study also prints the loser's lowest voltage on SET_B or CLEAR_B during a decision, so that we see whether the SR latch ever gets both inputs low.
 
-4. **Drive devices on a shared tail** (variant drive). SET_B and CLEAR_B are precharged high and discharged through NMOS drive devices on DIP and DIN and an NMOS cross pair, all on one clocked tail, and they drive the NAND SR latch directly. This is the example of the issue. The drive devices conduct fully while DIP and DIN are still high, so both nodes fall together within a few nanoseconds of the edge, before the first stage has built any difference, and the cross pair sits in weak inversion at 0.3 V with nothing left to separate. No corner gives a settled decision.
+4. **Drive devices on a shared tail** (variant drive). SET_B and CLEAR_B are precharged high and discharged through NMOS drive devices on DIP and DIN and an NMOS cross pair, all on one clocked tail, and they drive the NAND SR latch directly. The drive devices conduct fully while DIP and DIN are still high, so both nodes fall together within a few nanoseconds of the edge, before the first stage has built any difference, and the cross pair sits in weak inversion at 0.3 V with nothing left to separate. No corner gives a settled decision.
 5. **Cross pair on the first stage** (variants cross_on_first_stage and cross_on_first_stage_keepers). The cross pair's sources sit on DIN and DIP, as in a StrongARM latch without its PMOS pair, so the latch turns on only as DIP and DIN fall and gets their difference in its sources. Its common mode still falls to about 0.45 V while the difference builds, where the lvt NMOS is deep in weak inversion, and the weak first-stage tail limits the charge that the winning side can pass. Long PMOS keepers across the pair (0.42 by 1.0 um) restore the loser, but give a decision only at tt (48.7 ns) and ff_hot (20.4 ns). In scratch runs of this topology with larger NAND devices, which are not in the tree, every decision at ±1 mV went the same way. We take that for the NAND's input load, which depends on the SR latch's state and which the NMOS latch sees directly here, since inverters in between (attempt 6) remove it.
 6. **Isolated NMOS latch** (variants isolated, isolated_wired and isolated_wired_long). Inverters between SET_B and CLEAR_B and a NOR SR latch keep the state off the latch, the first-stage tail is stronger, and the keepers are 0.84 by 0.35 um with two fingers. With 3 fF of wiring this decides within 40 ns at all five corners, at 0.94 to 2.66 uA, and the loser's lowest level is 0.42 V, at sf_cold. We did not check that level against the inverters' switching threshold. With 6 fF on every net, closer to the 7.6 to 9.3 fF that the committed layout puts on its critical nets, and the NOR's NMOS doubled, sf_cold takes 42.4 ns. Taking the keepers, precharge devices, clock inverter and the NOR's hold devices to L = 1 um (isolated_wired_long) meets the leakage target at 0.23 and 0.29 uA at fs_hot, but then ss and sf_cold give no decision within the half period.
 
