@@ -11,10 +11,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 from yanlay import decks  # noqa: E402
+from delay_study import CORNERS, UNSETTLED  # noqa: E402
 
 WORK = ROOT / "build/studies/nmos_regeneration"
-CORNERS = {"tt": ("tt", 27, 0.7), "ss": ("ss", 27, 0.7), "ff_hot": ("ff", 85, 0.735),
-           "sf_cold": ("sf", 0, 0.665), "fs_hot": ("fs", 85, 0.735)}
 NMOS = "sky130_fd_pr__nfet_01v8_lvt"
 PMOS = "sky130_fd_pr__pfet_01v8_lvt"
 WIRED = ("DIP", "DIN", "TAIL", "SET_B", "CLEAR_B", "SECOND_TAIL", "SET", "CLEAR", "CLKE", "UP", "UP_B")
@@ -121,7 +120,6 @@ echo loser_low_v = $&loser
 """
 FIGURES = {"delay.sp": ("delay_ns", "energy_fj", "current_ua", "loser_low_v"),
            "leakage.sp": ("leak_clk_high_ua", "leak_clk_low_ua")}
-UNSETTLED = re.compile(r"measure\s+(up_rise|down_fall|up_fall|down_rise)\s+.*out of interval")
 # the delay bench's own sign that the decision is the same at both ends of its search
 NO_TRIP = re.compile(r"measure\s+delay_ns\s+when.*out of interval")
 
