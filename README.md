@@ -36,7 +36,7 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 ## Status
 
-The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows and its delay row on the extracted netlist. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run.
+The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets the specification's two offset rows at tt and its delay row at all five corners on the extracted netlist. The specification's offset row names no corner, so our own row comparator_offset_corners holds the sigma to 5 mV at each of the five. It is met at tt, ss and ff_hot and missed at sf_cold and fs_hot, where the latch decides before the first stage has built its gain. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run.
 
 The switch array is built the same way, at L = 0.6 um in every segment and Wq = 19.6 um. It is extracted with wiring resistance, carries 1.127 mA at sf_cold with VOUT at 0.582 V against the 1 mA row, leaks 42.7 uA at fs_hot, and holds the four bank ratios of its carry bench within 0.99999 to 1.0115. The switch array sizing study holds the choice of length and width, the strap drop and the figures for the gate drivers. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.1 to 7.2 uA against 2 uA.
 
@@ -52,6 +52,7 @@ The figures below come from `signoff run signoff/ldo.toml` in the clean-clone ru
 | comparator drc, lvs, pex | pass, 1092.7 um2, 130.6 fF of wiring |
 | comparator_offset | 3.56 mV sigma at tt over 30 samples, met |
 | comparator_offset_band | -10.66 to 10.68 mV, met |
+| comparator_offset_corners | 3.56, 4.22 and 3.77 mV sigma at tt, ss and ff_hot, met; 5.33 mV at sf_cold and 7.69 mV at fs_hot, missed (`signoff sim signoff/ldo.toml offset --corner CORNERS --samples 30`) |
 | comparator_delay | 10.88 to 36.06 ns over the five corners, met |
 | comparator_current | 2.06 to 7.16 uA over the five corners, missed and pending |
 | half_width_input fault | caught by comparator_offset_band (26.6 mV) |

@@ -79,7 +79,16 @@ Every figure below is from the extracted netlist (Magic, capacitance only), in `
 | Sigma, 30 samples at tt | 3.56 mV | 2.5 mV or less, aim 3.5 mV (specification's row: at most 5 mV) |
 | Mean ± 3 sigma | -10.66 to 10.68 mV | within ±15 mV (specification's row) |
 
-Both specification rows are met, and so is our comparator_delay row at all five corners. The comparator_current row is not met at any corner. Against the last layout it draws 0.49 uA less at ff_hot and 0.90 uA less at fs_hot, nearly all of it the leakage of the SR latch's hold pull-ups. The leakage, sigma and energy targets are not met either, and each of these is listed in signoff/pending with its figure. The sigma moved from 3.31 to 3.56 mV although no device of the offset path changed. The cell has two fingers fewer, and we take the change for a different draw of the 30 samples from the one random sequence that all devices share, which we have not tested. The sampling spread of a sigma from 30 samples is about 13 %, and the single-change variants of section Sizing gave 3.43 to 3.73 mV.
+The specification's offset row names no corner, and signoff takes the samples of such a row at tt alone, so our own row comparator_offset_corners runs the same 30 samples at every corner. `signoff sim signoff/ldo.toml offset --corner CORNERS --samples 30` gives these figures on the extracted netlist.
+
+| Corner | tt | ss | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Sigma (mV) | 3.56 | 4.22 | 3.77 | 5.33 | 7.69 |
+| Row comparator_offset_corners, at most 5 mV | met | met | met | missed | missed |
+
+At fs_hot and sf_cold the latch PMOS pull LP and LN up against the drive devices before the input pair has built its difference on DIP and DIN, so the latch's own mismatch reaches the input with little of the first stage's gain.
+
+Both specification rows are met, and so is our comparator_delay row at all five corners. Our comparator_offset_corners row is missed at sf_cold and fs_hot. The comparator_current row is not met at any corner. Against the last layout it draws 0.49 uA less at ff_hot and 0.90 uA less at fs_hot, nearly all of it the leakage of the SR latch's hold pull-ups. The leakage, sigma and energy targets are not met either, and each of these is listed in signoff/pending with its figure. The sigma moved from 3.31 to 3.56 mV although no device of the offset path changed. The cell has two fingers fewer, and we take the change for a different draw of the 30 samples from the one random sequence that all devices share, which we have not tested. The sampling spread of a sigma from 30 samples is about 13 %, and the single-change variants of section Sizing gave 3.43 to 3.73 mV.
 
 At ff_hot and fs_hot the leakage is still 1.4 and 3.0 uA, all of it in PMOS devices at L = 0.35 um that sit off with VIN across them, as the next section shows. The switching part is mostly the second stage's crowbar current, which flows from the latch tail through the latch PMOS and into the drive devices until DIP and DIN have fallen, and the pair's channel charge. The section Kickback below puts that channel charge at about 31.5 fC a side, which the precharge devices refill from VIN each period, or some 0.63 uA at tt.
 
