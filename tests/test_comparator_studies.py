@@ -21,6 +21,7 @@ def load(name):
 
 nmos = load("nmos_regeneration")
 delay_study = load("delay_study")
+offset_study = load("offset_study")
 
 # log lines as ngspice-45 prints them
 UNSETTLED = ("Error: measure  up_fall  trig(TARG) : out of interval\n"
@@ -110,6 +111,53 @@ def test_the_delay_study_voids_only_an_unsettled_run(tmp_path, monkeypatch, caps
     fake_run(monkeypatch, OTHER, fails=True)
     with pytest.raises(decks.RunError):
         delay_study.measure(tmp_path / "other", "", ("delay_ns",))
+
+
+# the offset study at a corner
+def test_an_offset_run_at_a_corner_loads_its_mismatch_section_temperature_and_supply(tmp_path, monkeypatch):
+    seen = {}
+
+    def ngspice(place, text, timeout=900):
+        seen["place"], seen["text"] = Path(place), text
+        return "offset_mv = -2.5\n"
+    monkeypatch.setattr(delay_study.decks, "ngspice", ngspice)
+    assert offset_study.offset(tmp_path, 8, "fs_hot") == -2.5
+    assert seen["place"] == tmp_path / "fs_hot_seed8"
+    lines = seen["text"].splitlines()
+    assert any(line.endswith("sky130.lib.spice fs_mm") for line in lines)
+    assert ".option seed=8" in lines and ".temp 85" in lines and ".param vdd=0.735" in lines
+    assert ".param vdd=0.7" not in lines
+
+
+def test_an_offset_run_at_tt_keeps_its_folder_and_supply(tmp_path, monkeypatch):
+    seen = {}
+
+    def ngspice(place, text, timeout=900):
+        seen["place"], seen["text"] = Path(place), text
+        return "offset_mv = 1.25\n"
+    monkeypatch.setattr(delay_study.decks, "ngspice", ngspice)
+    assert offset_study.offset(tmp_path, 3) == 1.25
+    assert seen["place"] == tmp_path / "seed3"
+    assert ".param vdd=0.7" in seen["text"].splitlines()
+
+
+def test_an_offset_run_without_a_trip_point_is_void(tmp_path, monkeypatch):
+    fake_run(monkeypatch, "Error: measure  offset_mv  when(WHEN) : out of interval\n", fails=False)
+    assert offset_study.offset(tmp_path, 1, "sf_cold") is None
+
+
+def test_the_offset_summary_needs_two_samples():
+    assert offset_study.summary([1.0, None]) == "1 of 2 samples, too few for a sigma"
+    assert offset_study.summary([1.0, 3.0, None]) == "2 of 3 samples, mean 2.00 mV, sigma 1.41 mV"
+
+
+def test_an_unknown_corner_stops_the_offset_study_before_any_build(monkeypatch, tmp_path):
+    variants = tmp_path / "variants.json"
+    variants.write_text("{}")
+    monkeypatch.setattr(offset_study, "extract", lambda *args: pytest.fail("built a variant"))
+    monkeypatch.setattr(sys, "argv", ["offset_study.py", str(variants), "2", "tt,fs_cold"])
+    with pytest.raises(SystemExit, match="unknown corner fs_cold"):
+        offset_study.main()
 
 
 def test_the_loser_probe_follows_the_benchs_decisions():
