@@ -51,7 +51,7 @@ The sections named in the table are sections of the plan.
      - With no divider VOUT settles at VREF plus the offset, and a die at the edge of the ±15 mV band sits outside the ±12 mV start-up window.
      - medium
      - The comparator is sized for a mean offset below 2 mV and a sigma of 2.5 mV or less, and the offset rows stay as locked (section Comparator).
-     - The ``offset`` bench of the ``comparator`` cell, with rows comparator_offset and comparator_offset_band over 30 Monte Carlo samples at tt. In ``signoff run signoff/ldo.toml`` on the extracted layout of the redrawn cell the mean is 0.15 mV and the sigma 3.31 mV, so mean ± 3 sigma spans -9.77 to 10.07 mV. That leaves 1.9 mV of the ±12 mV start-up window, about half the 3.75 and 3.79 mV peak to peak of the behavioural regulator at ff_hot and fs_hot with 0.5 mA. ``test_startup_with_an_offset_at_the_band_edge`` starts up with offsets of +10 and -10 mV at every corner, and six of the ten runs miss 5 us (listed in signoff/pending). Both rows are met, and so is the 2 mV mean target, but the 2.5 mV sigma target is not, and that miss is listed in signoff/pending. The start-up run on the worst-offset sample belongs to the regulator top, which is not built yet.
+     - The ``offset`` bench of the ``comparator`` cell, with rows comparator_offset and comparator_offset_band over 30 Monte Carlo samples at tt. In ``signoff run signoff/ldo.toml`` on the extracted layout the mean is 0.31 mV and the sigma 2.17 mV, so mean ± 3 sigma spans -6.21 to 6.83 mV. That leaves 5.2 mV of the ±12 mV start-up window, more than the 3.75 and 3.79 mV peak to peak of the behavioural regulator at ff_hot and fs_hot with 0.5 mA. ``test_startup_with_an_offset_at_the_band_edge`` starts up with offsets of +10 and -10 mV at every corner, and six of the ten runs miss 5 us (listed in signoff/pending). Both rows are met, and so are the 2 mV mean target and the 2.5 mV sigma target. Our row comparator_offset_corners runs the same samples at all five corners. It found 5.33 and 7.69 mV at sf_cold and fs_hot, and six drive and three latch PMOS fingers bring the worst to 3.73 mV. The start-up run on the worst-offset sample belongs to the regulator top, which is not built yet.
    * - 8
      - A 60 us regulation transient at ss costs 42 to 75 minutes on one thread, past the run limit and the CI budget.
      - high

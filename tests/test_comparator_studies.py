@@ -175,6 +175,6 @@ def test_the_variants_files_name_only_known_sizes():
             assert variant["topology"] in nmos.TOPOLOGIES
             assert set(variant.get("sizes", {})) <= set(nmos.SIZES)
     from yanlay.cells import comparator
-    for name in ("long_pmos_variants.json", "compact_variants.json"):
+    for name in ("long_pmos_variants.json", "compact_variants.json", "drive_latch_variants.json"):
         for variant in json.loads((STUDIES / name).read_text()).values():
             assert set(variant) <= set(comparator.SIZES), name

@@ -26,7 +26,7 @@ REPORT = HERE / "quiescent_budget.md"
 COMPARATOR = {
     "run": "signoff run signoff/ldo.toml",
     "document": "comparator datasheet, section Results",
-    "supply_ua": {"tt": 3.34, "ss": 2.65, "ff_hot": 5.73},
+    "supply_ua": {"tt": 4.45, "ss": 3.43, "ff_hot": 7.74},
 }
 
 # the plan, section Budgets, at ff_hot

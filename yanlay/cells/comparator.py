@@ -12,14 +12,17 @@ NAME = "comparator"
 PORTS = ["VIN", "VSS", "CLK", "INP", "INN", "UP", "UP_B"]
 
 # finger width, length and finger count, in um; the first-stage tail and the
-# latch tail are each two devices of the size given, one at each end of the latch
+# latch tail are each two devices of the size given, one at each end of the latch.
+# The drive devices must hold LP and LN low against the latch PMOS until DIP and
+# DIN have fallen. With fewer drive fingers the latch decides at fs_hot on its own
+# mismatch, before the input pair has built any gain.
 SIZES = {
     "pair": (3.0, 2.0, 4),
     "tail": (0.42, 1.5, 1),
     "precharge": (0.84, 0.35, 1),
-    "drive": (0.84, 0.5, 2),
+    "drive": (0.84, 0.5, 6),
     "latch_n": (0.84, 0.15, 1),
-    "latch_p": (0.84, 0.35, 2),
+    "latch_p": (0.84, 0.35, 3),
     "latch_tail": (1.68, 0.35, 1),
     "clock_n": (0.84, 0.15, 1),
     "clock_p": (1.26, 0.35, 2),

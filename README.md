@@ -36,9 +36,9 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 ## Status
 
-The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets the specification's two offset rows at tt and its delay row at all five corners on the extracted netlist. The specification's offset row names no corner, so our own row comparator_offset_corners holds the sigma to 5 mV at each of the five. It is met at tt, ss and ff_hot and missed at sf_cold and fs_hot, where the latch decides before the first stage has built its gain. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run.
+The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows and its delay row on the extracted netlist. The specification's offset row names no corner, so our own row comparator_offset_corners holds the sigma to 5 mV at each of the five corners, and it is met at all of them. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run.
 
-The switch array is built the same way, at L = 0.6 um in every segment and Wq = 19.6 um. It is extracted with wiring resistance, carries 1.127 mA at sf_cold with VOUT at 0.582 V against the 1 mA row, leaks 42.7 uA at fs_hot, and holds the four bank ratios of its carry bench within 0.99999 to 1.0115. The switch array sizing study holds the choice of length and width, the strap drop and the figures for the gate drivers. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.1 to 7.2 uA against 2 uA.
+The switch array is built the same way, at L = 0.6 um in every segment and Wq = 19.6 um. It is extracted with wiring resistance, carries 1.127 mA at sf_cold with VOUT at 0.582 V against the 1 mA row, leaks 42.7 uA at fs_hot, and holds the four bank ratios of its carry bench within 0.99999 to 1.0115. The switch array sizing study holds the choice of length and width, the strap drop and the figures for the gate drivers. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.4 to 10.1 uA against 2 uA.
 
 The own lvt logic cells (inverters, NAND2, NOR2, mux2, a flip-flop with asynchronous reset, a clock gate, two isolation gates, the engine's footer and a tap that ties the substrate to VSS on its own strap) are drawn at the hd row height with every PMOS at L = 1 um. They pass drc, lvs, pex, lef, abutment and original, with the tap's LVS left to `make check-tap` since signoff cannot judge a cell without devices. The flip-flop leaks 8.43 nA at ff_hot against 15 nA, but needs 97.8 ns at ss and 319 ns at sf_cold for its clock-to-Q and setup against 50 ns, which six recorded attempts on the PMOS lengths could not close within the leakage row. A counter mapped to the cells by Yosys matches Icarus at tt and not at sf_cold. doc/logic_cells.md is their datasheet, with the sizing study, the characterisation and the leakage estimate of fast_control.
 
@@ -49,13 +49,13 @@ The figures below come from `signoff run signoff/ldo.toml` in the clean-clone ru
 | Item | Result |
 |---|---|
 | Verdict | SIGNOFF OPEN, with only the rows of signoff/pending failing |
-| comparator drc, lvs, pex | pass, 1092.7 um2, 130.6 fF of wiring |
-| comparator_offset | 3.56 mV sigma at tt over 30 samples, met |
-| comparator_offset_band | -10.66 to 10.68 mV, met |
-| comparator_offset_corners | 3.56, 4.22 and 3.77 mV sigma at tt, ss and ff_hot, met; 5.33 mV at sf_cold and 7.69 mV at fs_hot, missed (`signoff sim signoff/ldo.toml offset --corner CORNERS --samples 30`) |
-| comparator_delay | 10.88 to 36.06 ns over the five corners, met |
-| comparator_current | 2.06 to 7.16 uA over the five corners, missed and pending |
-| half_width_input fault | caught by comparator_offset_band (26.6 mV) |
+| comparator drc, lvs, pex | pass, 1138.5 um2, 140.8 fF of wiring |
+| comparator_offset | 2.17 mV sigma at tt over 30 samples, met |
+| comparator_offset_band | -6.21 to 6.83 mV, met |
+| comparator_offset_corners | 1.88 to 3.73 mV sigma over the five corners, 3.73 mV at sf_cold, met |
+| comparator_delay | 13.43 to 35.35 ns over the five corners, met |
+| comparator_current | 2.40 to 10.09 uA over the five corners, missed and pending |
+| half_width_input fault | caught by comparator_offset_band (30.1 mV) |
 | switch_array drc, lvs, pex | pass, 10,657 um2, extracted with wiring resistance |
 | load_current | 1.127 mA at sf_cold, 6.85 to 30.84 mA at the other corners, met |
 | switch_leakage (stretch) | 42.7 uA at fs_hot, met |

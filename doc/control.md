@@ -375,20 +375,20 @@ We recompute the plan's quiescent budget (the plan, section Budgets) at tt, ss a
 
 | Line | tt | ss | ff_hot | Plan at ff_hot | Source |
 |---|---|---|---|---|---|
-| comparator with its leakage | 3.34 | 2.65 | 5.73 | 2 | comparator datasheet, section Results, `signoff run signoff/ldo.toml` |
+| comparator with its leakage | 4.45 | 3.43 | 7.74 | 2 | comparator datasheet, section Results, `signoff run signoff/ldo.toml` |
 | always-on lvt logic with its clock | 2.00 (plan) | 2.00 (plan) | 3.86 | 2 | its parts (quiescent current budget, section Always-on lvt logic), and the plan at tt and ss |
 | gated engine, 6 footers off | 0.000029 | 0.000019 | 0.0016 | 0.05 | lvt_footer off-current in views/lvt/leakage.csv, one footer for 132 cells from `python3 studies/logic_cells/footer.py` |
 | hd controller at CLK/8 | 1.00 (plan) | 1.00 (plan) | 1.00 (plan) | 1 | plan |
 | gate drivers | 1.00 (plan) | 1.00 (plan) | 1.00 (plan) | 1 | plan |
 | pacer's lvt and hd replicas | 1.00 (plan) | 1.00 (plan) | 1.00 (plan) | 1 | plan |
-| total | 8.34 | 7.65 | 12.60 | 7.05 | |
+| total | 9.45 | 8.43 | 14.61 | 7.05 | |
 | limit, row quiescent_current | 10 | 10 | 10 | 10 | signoff/ldo.limits.toml |
 
 Three lines are measured. The comparator's line is its supply current at 10 MHz in `signoff run signoff/ldo.toml` (comparator datasheet, section Results). Its three figures are inputs at the top of the script, so a new sign-off run of the comparator needs one edit there and one run of the script. At ff_hot the always-on lvt logic is the leakage of its 637 mapped cells in their mean states (0.95 uA), the clock charge of the 10.75 flip-flops clocked on an average LCLK edge (1.23 uA), and its 23 clock gates, of which 5.5 pass an edge (1.07 uA) and the rest hold their clock low (0.62 uA). The clock figures are the lvt_logic bench's energies (`signoff sim signoff/ldo.toml lvt_logic`) and the flip-flop's clock charge from the PMOS length study (`python3 studies/logic_cells/sizing.py`), both in the logic cell datasheet, with the clocking counts of section Results above. The gated engine is its six footers off, 1.6 nA at ff_hot.
 
 The flip-flop's clock charge was taken only at ff_hot and only on the schematic. So at tt and ss the always-on line keeps the plan's 2 uA, although its leakage and clock gates alone take 1.27 uA at tt and 1.16 uA at ss. The hd controller, the gate drivers and the pacer's lvt and hd replicas have no cells or benches yet, so they keep the plan's 1 uA each at every corner. The pacer's divider and gating are mapped lvt cells and sit in the always-on line now.
 
-At ff_hot the total is 12.60 uA against the row's 10 uA and the plan's 7.05 uA. The comparator (5.73 against 2 uA) and the always-on logic (3.86 against 2 uA) make up the difference, and most of the always-on logic's figure is its clock. The comparator's isolated NMOS latch, attempt 6 in the comparator datasheet's section Sizing, drew 1.97 uA at ff_hot on its schematic, which would bring the total to 8.84 uA, but it is not laid out yet. At tt and ss the totals are 8.34 and 7.65 uA, which stay within the row only as long as the lines that keep the plan's figure hold. None of this is a sign-off figure, since the regulator's top and its quiescent bench do not exist yet.
+At ff_hot the total is 14.61 uA against the row's 10 uA and the plan's 7.05 uA. The comparator (7.74 against 2 uA) and the always-on logic (3.86 against 2 uA) make up the difference, and most of the always-on logic's figure is its clock. The comparator's isolated NMOS latch, attempt 6 in the comparator datasheet's section Sizing, drew 1.97 uA at ff_hot on its schematic, which would bring the total to 8.84 uA, but it is not laid out yet. At tt and ss the totals are 9.45 and 8.43 uA, which stay within the row only as long as the lines that keep the plan's figure hold. None of this is a sign-off figure, since the regulator's top and its quiescent bench do not exist yet.
 
 ## Checks of the model
 

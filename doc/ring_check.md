@@ -43,13 +43,13 @@ The check prints one line for each group, such as `comparator pair: PASS ptap ri
 
 | Group | Ring | Net | Ring outline (um) | Devices |
 |---|---|---|---|---|
-| logic_p | ntap | VIN | (4.835, 0.180) to (17.700, 6.500) | 10 |
-| logic_n | ptap | VSS | (3.355, 7.880) to (13.790, 14.240) | 9 |
-| core_p | ntap | VIN | (4.835, 15.620) to (20.125, 22.820) | 10 |
-| core_n | ptap | VSS | (3.355, 24.200) to (21.605, 30.650) | 12 |
+| logic_p | ntap | VIN | (4.205, 0.180) to (17.110, 6.500) | 8 |
+| logic_n | ptap | VSS | (0.235, 7.880) to (10.670, 14.240) | 9 |
+| core_p | ntap | VIN | (4.205, 15.620) to (20.755, 22.820) | 12 |
+| core_n | ptap | VSS | (0.235, 24.200) to (24.725, 30.650) | 20 |
 | pair | ptap | VSS | (-0.930, 31.850) to (25.390, 41.000) | 10 |
 
-The 51 devices are the comparator's 51 fingers, dummies included. The fault missing_guard_ring draws the pair without its ring, and the check then prints `comparator pair: FAIL no ptap ring around the 10 devices`, which is the line that its [[fault]] entry in signoff/ldo.toml waits for.
+The 59 devices are the comparator's 59 fingers, dummies included. The fault missing_guard_ring draws the pair without its ring, and the check then prints `comparator pair: FAIL no ptap ring around the 10 devices`, which is the line that its [[fault]] entry in signoff/ldo.toml waits for.
 
 ## Tests
 

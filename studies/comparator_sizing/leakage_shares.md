@@ -21,64 +21,6 @@ Netlist build/last_layout/schematic.spice.
 
 | Group | Devices | CLK high (uA) | Share | CLK low (uA) | Share |
 |---|---|---|---|---|---|
-| precharge | MP1, MP2 | 0.0005 | 2.6 % | 0.0028 | 17.9 % |
-| latch | MLN1, MLN2, MLP1, MLP2 | - | - | - | - |
-| tails | MLT1, MLT2, MT1, MT2 | 0.0051 | 27.8 % | 0.0028 | 17.9 % |
-| drive | MD1, MD2 | - | - | - | - |
-| inverters | MVN1, MVN2, MVP1, MVP2 | 0.0000 | 0.0 % | 0.0016 | 10.0 % |
-| clock inverter | MCN, MCP | 0.0043 | 23.2 % | 0.0000 | 0.0 % |
-| SR latch | MSN1, MSN2, MSN3, MSN4, MSP1, MSP2, MSP3, MSP4 | 0.0086 | 46.3 % | 0.0086 | 54.1 % |
-| input pair | MIA, MIB, MID | - | - | - | - |
-| wells | bulk of every device on VIN | 0.0000 | 0.1 % | 0.0000 | 0.0 % |
-| sum of groups | | 0.0185 | 100 % | 0.0158 | 100 % |
-| bench figure | | 0.0185 | | 0.0158 | |
-
-With CLK high the SR latch group carries 46 % and the tails group 28 %. With CLK low the SR latch group carries 54 % and the tails group 18 %.
-
-### ff_hot
-
-| Group | Devices | CLK high (uA) | Share | CLK low (uA) | Share |
-|---|---|---|---|---|---|
-| precharge | MP1, MP2 | 0.0006 | 0.0 % | 0.3667 | 19.9 % |
-| latch | MLN1, MLN2, MLP1, MLP2 | - | - | - | - |
-| tails | MLT1, MLT2, MT1, MT2 | 0.5031 | 26.5 % | 0.3673 | 19.9 % |
-| drive | MD1, MD2 | - | - | - | - |
-| inverters | MVN1, MVN2, MVP1, MVP2 | 0.0003 | 0.0 % | 0.1779 | 9.7 % |
-| clock inverter | MCN, MCP | 0.4662 | 24.5 % | 0.0001 | 0.0 % |
-| SR latch | MSN1, MSN2, MSN3, MSN4, MSP1, MSP2, MSP3, MSP4 | 0.9305 | 49.0 % | 0.9303 | 50.5 % |
-| input pair | MIA, MIB, MID | - | - | - | - |
-| wells | bulk of every device on VIN | 0.0000 | 0.0 % | 0.0000 | 0.0 % |
-| sum of groups | | 1.9007 | 100 % | 1.8423 | 100 % |
-| bench figure | | 1.9006 | | 1.8423 | |
-
-With CLK high the SR latch group carries 49 % and the tails group 26 %. With CLK low the SR latch group carries 50 % and the tails group 20 %.
-
-### fs_hot
-
-| Group | Devices | CLK high (uA) | Share | CLK low (uA) | Share |
-|---|---|---|---|---|---|
-| precharge | MP1, MP2 | 0.0006 | 0.0 % | 0.7810 | 20.4 % |
-| latch | MLN1, MLN2, MLP1, MLP2 | - | - | - | - |
-| tails | MLT1, MLT2, MT1, MT2 | 1.0578 | 26.9 % | 0.7833 | 20.5 % |
-| drive | MD1, MD2 | - | - | - | - |
-| inverters | MVN1, MVN2, MVP1, MVP2 | 0.0000 | 0.0 % | 0.3587 | 9.4 % |
-| clock inverter | MCN, MCP | 0.9706 | 24.7 % | 0.0000 | 0.0 % |
-| SR latch | MSN1, MSN2, MSN3, MSN4, MSP1, MSP2, MSP3, MSP4 | 1.8991 | 48.3 % | 1.8990 | 49.7 % |
-| input pair | MIA, MIB, MID | - | - | - | - |
-| wells | bulk of every device on VIN | 0.0000 | 0.0 % | 0.0000 | 0.0 % |
-| sum of groups | | 3.9281 | 100 % | 3.8220 | 100 % |
-| bench figure | | 3.9281 | | 3.8220 | |
-
-With CLK high the SR latch group carries 48 % and the tails group 27 %. With CLK low the SR latch group carries 50 % and the tails group 20 %.
-
-## After
-
-Netlist build/comparator/comparator.spice.
-
-### tt
-
-| Group | Devices | CLK high (uA) | Share | CLK low (uA) | Share |
-|---|---|---|---|---|---|
 | precharge | MP1, MP2 | 0.0005 | 3.3 % | 0.0028 | 24.5 % |
 | latch | MLN1, MLN2, MLP1, MLP2 | - | - | - | - |
 | tails | MLT1, MLT2, MT1, MT2 | 0.0051 | 36.2 % | 0.0028 | 24.6 % |
@@ -128,3 +70,61 @@ With CLK high the tails group carries 35 % and the SR latch group 33 %. With CLK
 | bench figure | | 3.0042 | | 2.8981 | |
 
 With CLK high the tails group carries 35 % and the SR latch group 32 %. With CLK low the SR latch group carries 34 % and the tails group 27 %.
+
+## After
+
+Netlist build/comparator/comparator.spice.
+
+### tt
+
+| Group | Devices | CLK high (uA) | Share | CLK low (uA) | Share |
+|---|---|---|---|---|---|
+| precharge | MP1, MP2 | 0.0005 | 3.3 % | 0.0028 | 21.9 % |
+| latch | MLN1, MLN2, MLP1, MLP2 | - | - | - | - |
+| tails | MLT1, MLT2, MT1, MT2 | 0.0052 | 36.5 % | 0.0043 | 32.8 % |
+| drive | MD1, MD2 | - | - | - | - |
+| inverters | MVN1, MVN2, MVP1, MVP2 | 0.0000 | 0.0 % | 0.0016 | 12.2 % |
+| clock inverter | MCN, MCP | 0.0043 | 29.9 % | 0.0000 | 0.0 % |
+| SR latch | MSN1, MSN2, MSN3, MSN4, MSP1, MSP2, MSP3, MSP4 | 0.0043 | 30.1 % | 0.0043 | 33.1 % |
+| input pair | MIA, MIB, MID | - | - | - | - |
+| wells | bulk of every device on VIN | 0.0000 | 0.1 % | 0.0000 | 0.0 % |
+| sum of groups | | 0.0143 | 100 % | 0.0130 | 100 % |
+| bench figure | | 0.0143 | | 0.0130 | |
+
+With CLK high the tails group carries 37 % and the SR latch group 30 %. With CLK low the SR latch group carries 33 % and the tails group 33 %.
+
+### ff_hot
+
+| Group | Devices | CLK high (uA) | Share | CLK low (uA) | Share |
+|---|---|---|---|---|---|
+| precharge | MP1, MP2 | 0.0006 | 0.0 % | 0.3667 | 23.5 % |
+| latch | MLN1, MLN2, MLP1, MLP2 | - | - | - | - |
+| tails | MLT1, MLT2, MT1, MT2 | 0.5133 | 35.4 % | 0.5488 | 35.1 % |
+| drive | MD1, MD2 | - | - | - | - |
+| inverters | MVN1, MVN2, MVP1, MVP2 | 0.0003 | 0.0 % | 0.1797 | 11.5 % |
+| clock inverter | MCN, MCP | 0.4662 | 32.2 % | 0.0001 | 0.0 % |
+| SR latch | MSN1, MSN2, MSN3, MSN4, MSP1, MSP2, MSP3, MSP4 | 0.4679 | 32.3 % | 0.4678 | 29.9 % |
+| input pair | MIA, MIB, MID | - | - | - | - |
+| wells | bulk of every device on VIN | 0.0000 | 0.0 % | 0.0000 | 0.0 % |
+| sum of groups | | 1.4483 | 100 % | 1.5630 | 100 % |
+| bench figure | | 1.4483 | | 1.5630 | |
+
+With CLK high the tails group carries 35 % and the SR latch group 32 %. With CLK low the tails group carries 35 % and the SR latch group 30 %.
+
+### fs_hot
+
+| Group | Devices | CLK high (uA) | Share | CLK low (uA) | Share |
+|---|---|---|---|---|---|
+| precharge | MP1, MP2 | 0.0006 | 0.0 % | 0.7810 | 23.8 % |
+| latch | MLN1, MLN2, MLP1, MLP2 | - | - | - | - |
+| tails | MLT1, MLT2, MT1, MT2 | 1.0803 | 35.7 % | 1.1589 | 35.3 % |
+| drive | MD1, MD2 | - | - | - | - |
+| inverters | MVN1, MVN2, MVP1, MVP2 | 0.0000 | 0.0 % | 0.3643 | 11.1 % |
+| clock inverter | MCN, MCP | 0.9706 | 32.1 % | 0.0000 | 0.0 % |
+| SR latch | MSN1, MSN2, MSN3, MSN4, MSP1, MSP2, MSP3, MSP4 | 0.9751 | 32.2 % | 0.9751 | 29.7 % |
+| input pair | MIA, MIB, MID | - | - | - | - |
+| wells | bulk of every device on VIN | 0.0000 | 0.0 % | 0.0000 | 0.0 % |
+| sum of groups | | 3.0267 | 100 % | 3.2793 | 100 % |
+| bench figure | | 3.0267 | | 3.2793 | |
+
+With CLK high the tails group carries 36 % and the SR latch group 32 %. With CLK low the tails group carries 35 % and the SR latch group 30 %.

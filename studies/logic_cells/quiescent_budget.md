@@ -7,16 +7,16 @@ The plan budgets the quiescent current at ff_hot line by line (the plan, section
 
 | Line | tt | ss | ff_hot | Plan at ff_hot | Source |
 |---|---|---|---|---|---|
-| comparator with its leakage | 3.34 | 2.65 | 5.73 | 2 | comparator datasheet, section Results, `signoff run signoff/ldo.toml` |
+| comparator with its leakage | 4.45 | 3.43 | 7.74 | 2 | comparator datasheet, section Results, `signoff run signoff/ldo.toml` |
 | always-on lvt logic with its clock | 2.00 (plan) | 2.00 (plan) | 3.86 | 2 | its parts (quiescent current budget, section Always-on lvt logic), and the plan at tt and ss |
 | gated engine, 6 footers off | 0.000029 | 0.000019 | 0.0016 | 0.05 | lvt_footer off-current in views/lvt/leakage.csv, one footer for 132 cells from `python3 studies/logic_cells/footer.py` |
 | hd controller at CLK/8 | 1.00 (plan) | 1.00 (plan) | 1.00 (plan) | 1 | plan |
 | gate drivers | 1.00 (plan) | 1.00 (plan) | 1.00 (plan) | 1 | plan |
 | pacer's lvt and hd replicas | 1.00 (plan) | 1.00 (plan) | 1.00 (plan) | 1 | plan |
-| total | 8.34 | 7.65 | 12.60 | 7.05 | |
+| total | 9.45 | 8.43 | 14.61 | 7.05 | |
 | limit, row quiescent_current | 10 | 10 | 10 | 10 | signoff/ldo.limits.toml |
 
-The total is over the 10 uA of row quiescent_current at ff_hot. The worst corner is ff_hot, at 12.60 uA against the plan's 7.05 uA. The comparator's three figures sit at the top of the script, copied from the comparator datasheet, section Results, so a new sign-off run of the comparator needs one edit there and one run of the script.
+The total is over the 10 uA of row quiescent_current at ff_hot. The worst corner is ff_hot, at 14.61 uA against the plan's 7.05 uA. The comparator's three figures sit at the top of the script, copied from the comparator datasheet, section Results, so a new sign-off run of the comparator needs one edit there and one run of the script.
 
 ## Always-on lvt logic
 
