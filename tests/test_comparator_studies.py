@@ -114,31 +114,32 @@ def test_the_delay_study_voids_only_an_unsettled_run(tmp_path, monkeypatch, caps
 
 
 # the offset study at a corner
-def test_an_offset_run_at_a_corner_loads_its_mismatch_section_temperature_and_supply(tmp_path, monkeypatch):
+def recorded_run(monkeypatch, log):
+    """Stands in for ngspice, printing log, and keeps the folder and deck of the run."""
     seen = {}
 
     def ngspice(place, text, timeout=900):
-        seen["place"], seen["text"] = Path(place), text
-        return "offset_mv = -2.5\n"
+        seen["place"], seen["lines"] = Path(place), text.splitlines()
+        return log
     monkeypatch.setattr(delay_study.decks, "ngspice", ngspice)
+    return seen
+
+
+def test_an_offset_run_at_a_corner_loads_its_mismatch_section_temperature_and_supply(tmp_path, monkeypatch):
+    seen = recorded_run(monkeypatch, "offset_mv = -2.5\n")
     assert offset_study.offset(tmp_path, 8, "fs_hot") == -2.5
     assert seen["place"] == tmp_path / "fs_hot_seed8"
-    lines = seen["text"].splitlines()
+    lines = seen["lines"]
     assert any(line.endswith("sky130.lib.spice fs_mm") for line in lines)
     assert ".option seed=8" in lines and ".temp 85" in lines and ".param vdd=0.735" in lines
     assert ".param vdd=0.7" not in lines
 
 
 def test_an_offset_run_at_tt_keeps_its_folder_and_supply(tmp_path, monkeypatch):
-    seen = {}
-
-    def ngspice(place, text, timeout=900):
-        seen["place"], seen["text"] = Path(place), text
-        return "offset_mv = 1.25\n"
-    monkeypatch.setattr(delay_study.decks, "ngspice", ngspice)
+    seen = recorded_run(monkeypatch, "offset_mv = 1.25\n")
     assert offset_study.offset(tmp_path, 3) == 1.25
     assert seen["place"] == tmp_path / "seed3"
-    assert ".param vdd=0.7" in seen["text"].splitlines()
+    assert ".param vdd=0.7" in seen["lines"]
 
 
 def test_an_offset_run_without_a_trip_point_is_void(tmp_path, monkeypatch):
