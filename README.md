@@ -69,8 +69,8 @@ The figures below come from `signoff run signoff/ldo.toml` in the clean-clone ru
 | lvt_flop_timing | 37.2 ns at tt, 13.7 ns at ff_hot and 28.5 ns at fs_hot, met; 97.8 ns at ss and 319 ns at sf_cold, missed and pending |
 | lvt_flop_leakage | 8.43 nA at ff_hot, met |
 | untied_tap_well fault | caught by `make check-tap` |
-| pytest in the same run | 835 passed, and the 20 listed misses as strict xfails |
-| .ci/run wall time, clean clone of 4200024 on this machine's 8 cores | 1049 s in all, 602 s of it in `make signoff` |
+| pytest in the same run | 840 passed, and the 20 listed misses as strict xfails |
+| .ci/run wall time, clean clone of 539780d on this machine's 8 cores, with a seven-thread sizing study running beside it | 2820 s in all, 2085 s of it in `make signoff` |
 
 ## Packages
 
