@@ -38,6 +38,14 @@ def deck(bench, folder, section, lines):
     return decks.rewrite((ROOT / "benches" / bench).read_text(), section, lines, folder / "comparator.spice")
 
 
+def corner_deck(bench, folder, corner, seed=None):
+    """The bench at a corner's process, temperature and supply, and with a seed in that process's mismatch section."""
+    process, temp, vdd = CORNERS[corner]
+    section, lines = (process, []) if seed is None else (f"{process}_mm", [f".option seed={seed}"])
+    text = deck(bench, folder, section, lines + [f".temp {temp}"])
+    return text.replace(".param vdd=0.7", f".param vdd={vdd}")
+
+
 # a delay bench whose outputs never settle cannot form its delay, and ngspice reports that as an error
 UNSETTLED = re.compile(r"measure\s+(up_rise|down_fall|up_fall|down_rise)\s+.*out of interval")
 
@@ -64,9 +72,7 @@ CRITICAL = ("dip", "din", "lp", "ln", "tail")
 
 
 def run(folder, corner, bench="delay.sp"):
-    process, temp, vdd = CORNERS[corner]
-    text = deck(bench, folder, process, [f".temp {temp}"]).replace(".param vdd=0.7", f".param vdd={vdd}")
-    return measure(folder / f"{Path(bench).stem}_{corner}", text, FIGURES[bench])
+    return measure(folder / f"{Path(bench).stem}_{corner}", corner_deck(bench, folder, corner), FIGURES[bench])
 
 
 def wiring(folder):

@@ -10,15 +10,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from delay_study import CORNERS, deck, extract, measure
+from delay_study import CORNERS, corner_deck, extract, measure
 
 
 def offset(folder, seed, corner="tt"):
-    process, temp, vdd = CORNERS[corner]
-    text = deck("offset.sp", folder, f"{process}_mm", [f".option seed={seed}", f".temp {temp}"])
-    text = text.replace(".param vdd=0.7", f".param vdd={vdd}")
     place = folder / (f"seed{seed}" if corner == "tt" else f"{corner}_seed{seed}")
-    found = measure(place, text, ["offset_mv"])
+    found = measure(place, corner_deck("offset.sp", folder, corner, seed), ["offset_mv"])
     return None if found is None else found["offset_mv"]
 
 
