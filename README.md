@@ -42,7 +42,7 @@ The switch array is built the same way, at L = 0.6 um in every segment and Wq = 
 
 The own lvt logic cells (inverters, NAND2, NOR2, mux2, a flip-flop with asynchronous reset, a clock gate, two isolation gates, the engine's footer and a tap that ties the substrate to VSS on its own strap) are drawn at the hd row height with every PMOS at L = 1 um. They pass drc, lvs, pex, lef, abutment and original, with the tap's LVS left to `make check-tap` since signoff cannot judge a cell without devices. The flip-flop leaks 8.43 nA at ff_hot against 15 nA, but needs 97.8 ns at ss and 319 ns at sf_cold for its clock-to-Q and setup against 50 ns, which six recorded attempts on the PMOS lengths could not close within the leakage row. A counter mapped to the cells by Yosys matches Icarus at tt and not at sf_cold. doc/logic_cells.md is their datasheet, with the sizing study, the characterisation and the leakage estimate of fast_control.
 
-The control RTL is not a signed-off cell yet. fast_control has an always-on part and an acquisition engine in a gated power domain, whose footer is off whenever the controller owns the code. `make test` runs both modules in Icarus Verilog against a behavioural model of the switch array, its proportional segment and the 1 nF output at all five corners, with LCLK paced by a replica delay and the engine's outputs at X while its footer is off, and synthesizes them with Yosys. VOUT starts up within 1.07 to 4.64 us against 5 us, ripples 0.27 to 3.79 mV against 20 mV at 0.5 mA, and stays inside the 3 % window at 0.1 mA at every corner. doc/control.md holds the ports, the state tables and these results, and the cases that miss are listed in signoff/pending.
+The control RTL is not a signed-off cell yet. fast_control has an always-on part and an acquisition engine in a gated power domain, whose footer is off whenever the controller owns the code. `make test` runs both modules in Icarus Verilog against a behavioural model of the switch array, its proportional segment and the 1 nF output at all five corners, with LCLK paced by a replica delay and the engine's outputs at X while its footer is off, and synthesizes them with Yosys. With the lvt replica delays that the control datasheet assumes, VOUT starts up within 1.07 to 4.64 us against 5 us, ripples 0.27 to 3.79 mV against 20 mV at 0.5 mA, and stays inside the 3 % window at 0.1 mA at every corner. The committed lvt flip-flop alone needs 97.8 ns at ss for its clock-to-Q and setup (row lvt_flop_timing), though, so with the committed cells the pacer passes only every second CLK edge at ss (N = 2), where start-up takes 6.98 us against 5 us, a listed miss. doc/control.md holds the ports, the state tables and these results, and the cases that miss are listed in signoff/pending.
 
 The figures below come from `signoff run signoff/ldo.toml` in the clean-clone run of .ci/run named in the last row.
 

@@ -12,7 +12,7 @@ When CLK falls, the inverted clock CLKE turns on the first-stage tails MT1 and M
 |---|---|---|
 | VIN | supply | 0.665 to 0.735 V |
 | VSS | supply | ground and substrate |
-| CLK | input | 10 MHz clock; a decision starts on each falling edge |
+| CLK | input | 10 MHz clock; a decision starts on each falling edge. Every figure in this datasheet is taken with CLK from an ideal source with 0.1 ns edges. An lvt_inverter_2 does not drive the pin at sf_cold, where the comparator then never resets and keeps a wrong decision, so the block needs a stronger clock driver |
 | INP | input | the regulator's VOUT |
 | INN | input | VREF, 0.6 V |
 | UP | output | high when INP is below INN, held until the next decision |
@@ -126,11 +126,11 @@ Outside CI we ran the benches once at crossings that the plan names (section Ope
 | Crossing | Bench | Figure |
 |---|---|---|
 | sf, 0 °C, 0.665 V | delay | 33.95 ns, 2.40 uA |
-| ss, 0 °C, 0.665 V | delay | no settled decision |
+| ss, 0 °C, 0.665 V | delay | no settled decision, and wrong decisions on some samples |
 | fs, 85 °C, 0.665 V | offset | sigma 3.90 mV, mean ± 3 sigma within -11.04 to 12.33 mV |
 | ff, 85 °C, 0.665 V | offset | sigma 2.17 mV |
 
-The sf crossing is the sf_cold corner itself, and gives the same figures as the sign-off run. At ss, 0 °C and 0.665 V UP rises in 39.0 ns and UP_B rises in 37.7 ns, but UP_B takes 64.9 ns to fall and UP does not fall within the half period, so the bench prints no delay. We have not traced which stage holds the falling outputs back. The case stays listed in signoff/pending as a miss. Fast and hot at low supply, the offset stays within the 5 mV of row comparator_offset_corners, though fs at 0.665 V is the worst case we ran.
+The sf crossing is the sf_cold corner itself, and gives the same figures as the sign-off run. At ss, 0 °C and 0.665 V UP rises in 39.0 ns and UP_B rises in 37.7 ns, but UP_B takes 64.9 ns to fall and UP does not fall within the half period, so the bench prints no delay. The decision is not only late there. With INN held at 0.6 V and INP swept (runs that are not in the tree), some mismatch samples trip far from VREF and others hold a wrong decision, so a regulator with this comparator does not keep its output within 3 % at this crossing. The offset bench moves INP and INN together about the common mode and does not show it. We have not traced which stage is at fault. The case stays listed in signoff/pending as a miss. Fast and hot at low supply, the offset stays within the 5 mV of row comparator_offset_corners, though fs at 0.665 V is the worst case we ran.
 
 ## Sizing
 
