@@ -93,3 +93,20 @@ def test_a_garbled_number_stops_the_run(tree, source, old, new):
     edit(tree, source, old, new)
     with pytest.raises(quiescent.BudgetError, match="is not a number"):
         quiescent.budget(tree)
+
+
+# corners outside the row
+@pytest.mark.parametrize("supply, corner", [({"sf_cold": 2.40, "fs_hot": 10.09}, "fs_hot"),
+                                            ({"sf_cold": 10.09, "fs_hot": 2.40}, "sf_cold")])
+def test_the_report_names_the_comparator_where_it_draws_most_outside_the_row(committed, monkeypatch, supply, corner):
+    inputs = dict(quiescent.COMPARATOR, supply_ua={"tt": 4.45, "ss": 3.43, "ff_hot": 7.74, **supply})
+    monkeypatch.setattr(quiescent, "COMPARATOR", inputs)
+    text = quiescent.report(committed)
+    assert "not computed at sf_cold and fs_hot" in text
+    assert f"comparator alone draws 10.09 uA at {corner}, over the row's 10 uA" in text
+
+
+def test_a_comparator_within_the_row_outside_its_corners_is_not_called_over(committed, monkeypatch):
+    inputs = dict(quiescent.COMPARATOR, supply_ua={"tt": 4.45, "ss": 3.43, "ff_hot": 7.74, "fs_hot": 9.99})
+    monkeypatch.setattr(quiescent, "COMPARATOR", inputs)
+    assert "draws 9.99 uA at fs_hot, within the row's 10 uA" in quiescent.report(committed)

@@ -26,7 +26,7 @@ REPORT = HERE / "quiescent_budget.md"
 COMPARATOR = {
     "run": "signoff run signoff/ldo.toml",
     "document": "comparator datasheet, section Results",
-    "supply_ua": {"tt": 4.45, "ss": 3.43, "ff_hot": 7.74},
+    "supply_ua": {"tt": 4.45, "ss": 3.43, "ff_hot": 7.74, "sf_cold": 2.40, "fs_hot": 10.09},
 }
 
 # the plan, section Budgets, at ff_hot
@@ -447,6 +447,13 @@ def report(result):
     standing = (f"The total is over the {limit:g} uA of row {SPEC_ROW} at {listing(over)}."
                 if over else f"The total is within the {limit:g} uA of row {SPEC_ROW} at every corner.")
     worst = max(corners, key=result.total)
+    others = {c: current for c, current in COMPARATOR["supply_ua"].items() if c not in corners}
+    beyond = ""
+    if others:
+        corner, alone = max(others.items(), key=lambda item: item[1])
+        beyond = (f" The budget is not computed at {listing(others)}, which the row does not take, but the "
+                  f"comparator alone draws {alone:.2f} uA at {corner}, "
+                  f"{'over' if alone > limit else 'within'} the row's {limit:g} uA.")
     always_on = result.lines[1]
     measured = [c for c in corners if c not in facts["unmeasured"]]
     sums = {c: sum(part.figures[c] for part in result.parts if part.figures[c] is not None) for c in corners}
@@ -461,8 +468,9 @@ def report(result):
         "which reads the sources named in the table.", "",
         "## Lines", ""] + main + [
         "",
-        f"{standing} The worst corner is {worst}, at {result.total(worst):.2f} uA against the plan's "
-        f"{plan_total:g} uA. The comparator's three figures sit at the top of the script, copied from the "
+        f"{standing} Of the corners computed, {worst} is the worst, at "
+        f"{result.total(worst):.2f} uA against the plan's {plan_total:g} uA.{beyond} The comparator's figures "
+        "sit at the top of the script, copied from the "
         f"{COMPARATOR['document']}, so a new sign-off run of the comparator needs one edit there and one run of "
         "the script.", "",
         "## Always-on lvt logic", "",

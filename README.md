@@ -38,7 +38,7 @@ The kit's DRC and LVS do not look for guard rings, so `make check-rings` runs ou
 
 The comparator is built, drawn clean in the kit's KLayout deck and Magic's full rules, matches its schematic in LVS, carries the guard rings that our ring check asks for, and meets both of its offset rows and its delay row on the extracted netlist. The specification's offset row names no corner, so our own row comparator_offset_corners holds the sigma to 5 mV at each of the five corners, and it is met at all of them. Its datasheet is doc/comparator.md, and spec/table.md holds the specification table of the last sign-off run.
 
-The switch array is built the same way, at L = 0.6 um in every segment and Wq = 19.6 um. It is extracted with wiring resistance, carries 1.127 mA at sf_cold with VOUT at 0.582 V against the 1 mA row, leaks 42.7 uA at fs_hot, and holds the four bank ratios of its carry bench within 0.99999 to 1.0115. The switch array sizing study holds the choice of length and width, the strap drop and the figures for the gate drivers. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.4 to 10.1 uA against 2 uA.
+The switch array is built the same way, at L = 0.6 um in every segment and Wq = 19.6 um. It is extracted with wiring resistance, carries 1.127 mA at sf_cold with VOUT at 0.582 V against the 1 mA row, leaks 42.7 uA at fs_hot, and holds the four bank ratios of its carry bench within 0.99999 to 1.0115. The switch array sizing study holds the choice of length and width, the strap drop and the figures for the gate drivers. The other cells of the plan are not built yet, so `signoff run signoff/ldo.toml` ends in SIGNOFF OPEN with their rows in signoff/pending, next to the comparator's own design targets that it misses. The comparator's supply current row is pending too, since it draws 2.4 to 10.1 uA against 2 uA. At fs_hot the comparator alone draws 10.09 uA, more than the 10 uA of the quiescent current row for the whole regulator, although that row is checked only at tt, ss and ff_hot.
 
 The own lvt logic cells (inverters, NAND2, NOR2, mux2, a flip-flop with asynchronous reset, a clock gate, two isolation gates, the engine's footer and a tap that ties the substrate to VSS on its own strap) are drawn at the hd row height with every PMOS at L = 1 um. They pass drc, lvs, pex, lef, abutment and original, with the tap's LVS left to `make check-tap` since signoff cannot judge a cell without devices. The flip-flop leaks 8.43 nA at ff_hot against 15 nA, but needs 97.8 ns at ss and 319 ns at sf_cold for its clock-to-Q and setup against 50 ns, which six recorded attempts on the PMOS lengths could not close within the leakage row. A counter mapped to the cells by Yosys matches Icarus at tt and not at sf_cold. doc/logic_cells.md is their datasheet, with the sizing study, the characterisation and the leakage estimate of fast_control.
 

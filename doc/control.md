@@ -371,7 +371,7 @@ The controller maps to 105 sky130_fd_sc_hd cells of 1,013.5 um2, with OpenLane's
 
 ## Quiescent current
 
-We recompute the plan's quiescent budget (the plan, section Budgets) at tt, ss and ff_hot with what the parts have measured so far, against the 10 uA of row quiescent_current. `python3 studies/logic_cells/quiescent_budget.py` reads the committed figures of the parts and writes studies/logic_cells/quiescent_budget.md, the quiescent current budget, which also splits the always-on line into its parts. Every figure in this section comes from that run. Figures are in uA, and "plan" marks a figure that is still the plan's.
+We recompute the plan's quiescent budget (the plan, section Budgets) at tt, ss and ff_hot, the corners that row quiescent_current takes, with what the parts have measured so far, against the row's 10 uA. We do not compute fs_hot, where the comparator alone draws 10.09 uA (comparator datasheet, section Results), more than the row's 10 uA. `python3 studies/logic_cells/quiescent_budget.py` reads the committed figures of the parts and writes studies/logic_cells/quiescent_budget.md, the quiescent current budget, which also splits the always-on line into its parts. Every figure in this section comes from that run. Figures are in uA, and "plan" marks a figure that is still the plan's.
 
 | Line | tt | ss | ff_hot | Plan at ff_hot | Source |
 |---|---|---|---|---|---|
@@ -384,11 +384,11 @@ We recompute the plan's quiescent budget (the plan, section Budgets) at tt, ss a
 | total | 9.45 | 8.43 | 14.61 | 7.05 | |
 | limit, row quiescent_current | 10 | 10 | 10 | 10 | signoff/ldo.limits.toml |
 
-Three lines are measured. The comparator's line is its supply current at 10 MHz in `signoff run signoff/ldo.toml` (comparator datasheet, section Results). Its three figures are inputs at the top of the script, so a new sign-off run of the comparator needs one edit there and one run of the script. At ff_hot the always-on lvt logic is the leakage of its 637 mapped cells in their mean states (0.95 uA), the clock charge of the 10.75 flip-flops clocked on an average LCLK edge (1.23 uA), and its 23 clock gates, of which 5.5 pass an edge (1.07 uA) and the rest hold their clock low (0.62 uA). The clock figures are the lvt_logic bench's energies (`signoff sim signoff/ldo.toml lvt_logic`) and the flip-flop's clock charge from the PMOS length study (`python3 studies/logic_cells/sizing.py`), both in the logic cell datasheet, with the clocking counts of section Results above. The gated engine is its six footers off, 1.6 nA at ff_hot.
+Three lines are measured. The comparator's line is its supply current at 10 MHz in `signoff run signoff/ldo.toml` (comparator datasheet, section Results). Its figures are inputs at the top of the script, so a new sign-off run of the comparator needs one edit there and one run of the script. At ff_hot the always-on lvt logic is the leakage of its 637 mapped cells in their mean states (0.95 uA), the clock charge of the 10.75 flip-flops clocked on an average LCLK edge (1.23 uA), and its 23 clock gates, of which 5.5 pass an edge (1.07 uA) and the rest hold their clock low (0.62 uA). The clock figures are the lvt_logic bench's energies (`signoff sim signoff/ldo.toml lvt_logic`) and the flip-flop's clock charge from the PMOS length study (`python3 studies/logic_cells/sizing.py`), both in the logic cell datasheet, with the clocking counts of section Results above. The gated engine is its six footers off, 1.6 nA at ff_hot.
 
 The flip-flop's clock charge was taken only at ff_hot and only on the schematic. So at tt and ss the always-on line keeps the plan's 2 uA, although its leakage and clock gates alone take 1.27 uA at tt and 1.16 uA at ss. The hd controller, the gate drivers and the pacer's lvt and hd replicas have no cells or benches yet, so they keep the plan's 1 uA each at every corner. The pacer's divider and gating are mapped lvt cells and sit in the always-on line now.
 
-At ff_hot the total is 14.61 uA against the row's 10 uA and the plan's 7.05 uA. The comparator (7.74 against 2 uA) and the always-on logic (3.86 against 2 uA) make up the difference, and most of the always-on logic's figure is its clock. The comparator's isolated NMOS latch, attempt 6 in the comparator datasheet's section Sizing, drew 1.97 uA at ff_hot on its schematic, which would bring the total to 8.84 uA, but it is not laid out yet. At tt and ss the totals are 9.45 and 8.43 uA, which stay within the row only as long as the lines that keep the plan's figure hold. None of this is a sign-off figure, since the regulator's top and its quiescent bench do not exist yet.
+ff_hot is the worst of the three corners computed, with a total of 14.61 uA against the row's 10 uA and the plan's 7.05 uA. The comparator (7.74 against 2 uA) and the always-on logic (3.86 against 2 uA) make up the difference, and most of the always-on logic's figure is its clock. The comparator's isolated NMOS latch, attempt 6 in the comparator datasheet's section Sizing, drew 1.97 uA at ff_hot on its schematic, which would bring the total to 8.84 uA, but it is not laid out yet. At tt and ss the totals are 9.45 and 8.43 uA, which stay within the row only as long as the lines that keep the plan's figure hold. None of this is a sign-off figure, since the regulator's top and its quiescent bench do not exist yet.
 
 ## Checks of the model
 

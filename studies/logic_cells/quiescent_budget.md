@@ -16,7 +16,7 @@ The plan budgets the quiescent current at ff_hot line by line (the plan, section
 | total | 9.45 | 8.43 | 14.61 | 7.05 | |
 | limit, row quiescent_current | 10 | 10 | 10 | 10 | signoff/ldo.limits.toml |
 
-The total is over the 10 uA of row quiescent_current at ff_hot. The worst corner is ff_hot, at 14.61 uA against the plan's 7.05 uA. The comparator's three figures sit at the top of the script, copied from the comparator datasheet, section Results, so a new sign-off run of the comparator needs one edit there and one run of the script.
+The total is over the 10 uA of row quiescent_current at ff_hot. Of the corners computed, ff_hot is the worst, at 14.61 uA against the plan's 7.05 uA. The budget is not computed at sf_cold and fs_hot, which the row does not take, but the comparator alone draws 10.09 uA at fs_hot, over the row's 10 uA. The comparator's figures sit at the top of the script, copied from the comparator datasheet, section Results, so a new sign-off run of the comparator needs one edit there and one run of the script.
 
 ## Always-on lvt logic
 
